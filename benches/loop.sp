@@ -1,0 +1,755 @@
+injection loop gain by Tian's method, one pixel and all eight together
+.include ../cells/sbdi_shared.spice
+.include ../cells/sbdi_half.spice
+.include ../cells/sbdi_frontend.spice
+.include ../cells/column_discharge.spice
+.include ../cells/row_clock.spice
+.include detectors.inc
+.param vdet_bias=0.42 hold_level=1.2
+
+Vdd vdd 0 {vdd}
+Vdetsrc vdet_src 0 {vdet_bias}
+Rdet vdet_src vdet 500
+Vcom com 0 {vdet_bias}
+Ibias ibias 0 20n
+Vrst rst_b 0 {vdd}
+Vsel sel 0 0
+Vdyrst dyrst 0 0
+Vhold hold 0 {hold_level}
+
+* the row built from its leaves, so that each loop can be broken at out and gate
+Xshared vdd 0 ibias vdet tail0 mirror0 bleed0 sbdi_shared
+Xclock vdd 0 sel sel_b0 row_clock
+Xhalf0 vdd 0 det0 tail1 mirror1 out0 sbdi_half
+Xfront0 vdd 0 det0 gate0 int0 col0 rst_b sel sel_b1 sbdi_frontend
+Xdis0 0 col0 dyrst bleed1 column_discharge
+Vint0 int0 hold 0
+Ccol0 col0 0 1p
+Xd0 det0 com detector iph=0
+Gph0 det0 com light 0 1n
+Vprobe0 gate0 out0 dc 0 ac 0
+Iprobe0 0 gate0 dc 0 ac 0
+Xhalf1 vdd 0 det1 tail2 mirror2 out1 sbdi_half
+Xfront1 vdd 0 det1 gate1 int1 col1 rst_b sel sel_b2 sbdi_frontend
+Xdis1 0 col1 dyrst bleed2 column_discharge
+Vint1 int1 hold 0
+Ccol1 col1 0 1p
+Xd1 det1 com detector iph=0
+Gph1 det1 com light 0 1n
+Vprobe1 gate1 out1 dc 0 ac 0
+Iprobe1 0 gate1 dc 0 ac 0
+Xhalf2 vdd 0 det2 tail3 mirror3 out2 sbdi_half
+Xfront2 vdd 0 det2 gate2 int2 col2 rst_b sel sel_b3 sbdi_frontend
+Xdis2 0 col2 dyrst bleed3 column_discharge
+Vint2 int2 hold 0
+Ccol2 col2 0 1p
+Xd2 det2 com detector iph=0
+Gph2 det2 com light 0 1n
+Vprobe2 gate2 out2 dc 0 ac 0
+Iprobe2 0 gate2 dc 0 ac 0
+Xhalf3 vdd 0 det3 tail4 mirror4 out3 sbdi_half
+Xfront3 vdd 0 det3 gate3 int3 col3 rst_b sel sel_b4 sbdi_frontend
+Xdis3 0 col3 dyrst bleed4 column_discharge
+Vint3 int3 hold 0
+Ccol3 col3 0 1p
+Xd3 det3 com detector iph=0
+Gph3 det3 com light 0 1n
+Vprobe3 gate3 out3 dc 0 ac 0
+Iprobe3 0 gate3 dc 0 ac 0
+Xhalf4 vdd 0 det4 tail5 mirror5 out4 sbdi_half
+Xfront4 vdd 0 det4 gate4 int4 col4 rst_b sel sel_b5 sbdi_frontend
+Xdis4 0 col4 dyrst bleed5 column_discharge
+Vint4 int4 hold 0
+Ccol4 col4 0 1p
+Xd4 det4 com detector iph=0
+Gph4 det4 com light 0 1n
+Vprobe4 gate4 out4 dc 0 ac 0
+Iprobe4 0 gate4 dc 0 ac 0
+Xhalf5 vdd 0 det5 tail6 mirror6 out5 sbdi_half
+Xfront5 vdd 0 det5 gate5 int5 col5 rst_b sel sel_b6 sbdi_frontend
+Xdis5 0 col5 dyrst bleed6 column_discharge
+Vint5 int5 hold 0
+Ccol5 col5 0 1p
+Xd5 det5 com detector iph=0
+Gph5 det5 com light 0 1n
+Vprobe5 gate5 out5 dc 0 ac 0
+Iprobe5 0 gate5 dc 0 ac 0
+Xhalf6 vdd 0 det6 tail7 mirror7 out6 sbdi_half
+Xfront6 vdd 0 det6 gate6 int6 col6 rst_b sel sel_b7 sbdi_frontend
+Xdis6 0 col6 dyrst bleed7 column_discharge
+Vint6 int6 hold 0
+Ccol6 col6 0 1p
+Xd6 det6 com detector iph=0
+Gph6 det6 com light 0 1n
+Vprobe6 gate6 out6 dc 0 ac 0
+Iprobe6 0 gate6 dc 0 ac 0
+Xhalf7 vdd 0 det7 tail8 mirror8 out7 sbdi_half
+Xfront7 vdd 0 det7 gate7 int7 col7 rst_b sel sel_b8 sbdi_frontend
+Xdis7 0 col7 dyrst bleed8 column_discharge
+Vint7 int7 hold 0
+Ccol7 col7 0 1p
+Xd7 det7 com detector iph=0
+Gph7 det7 com light 0 1n
+Vprobe7 gate7 out7 dc 0 ac 0
+Iprobe7 0 gate7 dc 0 ac 0
+
+* estimated loads of the global lines
+Rtail0 tail0 tail1 7.5
+Ctail0 tail1 0 3.75f
+Rtail1 tail1 tail2 7.5
+Ctail1 tail2 0 3.75f
+Rtail2 tail2 tail3 7.5
+Ctail2 tail3 0 3.75f
+Rtail3 tail3 tail4 7.5
+Ctail3 tail4 0 3.75f
+Rtail4 tail4 tail5 7.5
+Ctail4 tail5 0 3.75f
+Rtail5 tail5 tail6 7.5
+Ctail5 tail6 0 3.75f
+Rtail6 tail6 tail7 7.5
+Ctail6 tail7 0 3.75f
+Rtail7 tail7 tail8 7.5
+Ctail7 tail8 0 3.75f
+Rmirror0 mirror0 mirror1 7.5
+Cmirror0 mirror1 0 3.75f
+Rmirror1 mirror1 mirror2 7.5
+Cmirror1 mirror2 0 3.75f
+Rmirror2 mirror2 mirror3 7.5
+Cmirror2 mirror3 0 3.75f
+Rmirror3 mirror3 mirror4 7.5
+Cmirror3 mirror4 0 3.75f
+Rmirror4 mirror4 mirror5 7.5
+Cmirror4 mirror5 0 3.75f
+Rmirror5 mirror5 mirror6 7.5
+Cmirror5 mirror6 0 3.75f
+Rmirror6 mirror6 mirror7 7.5
+Cmirror6 mirror7 0 3.75f
+Rmirror7 mirror7 mirror8 7.5
+Cmirror7 mirror8 0 3.75f
+Rsel_b0 sel_b0 sel_b1 7.5
+Csel_b0 sel_b1 0 3.75f
+Rsel_b1 sel_b1 sel_b2 7.5
+Csel_b1 sel_b2 0 3.75f
+Rsel_b2 sel_b2 sel_b3 7.5
+Csel_b2 sel_b3 0 3.75f
+Rsel_b3 sel_b3 sel_b4 7.5
+Csel_b3 sel_b4 0 3.75f
+Rsel_b4 sel_b4 sel_b5 7.5
+Csel_b4 sel_b5 0 3.75f
+Rsel_b5 sel_b5 sel_b6 7.5
+Csel_b5 sel_b6 0 3.75f
+Rsel_b6 sel_b6 sel_b7 7.5
+Csel_b6 sel_b7 0 3.75f
+Rsel_b7 sel_b7 sel_b8 7.5
+Csel_b7 sel_b8 0 3.75f
+Rbleed0 bleed0 bleed1 7.5
+Cbleed0 bleed1 0 3.75f
+Rbleed1 bleed1 bleed2 7.5
+Cbleed1 bleed2 0 3.75f
+Rbleed2 bleed2 bleed3 7.5
+Cbleed2 bleed3 0 3.75f
+Rbleed3 bleed3 bleed4 7.5
+Cbleed3 bleed4 0 3.75f
+Rbleed4 bleed4 bleed5 7.5
+Cbleed4 bleed5 0 3.75f
+Rbleed5 bleed5 bleed6 7.5
+Cbleed5 bleed6 0 3.75f
+Rbleed6 bleed6 bleed7 7.5
+Cbleed6 bleed7 0 3.75f
+Rbleed7 bleed7 bleed8 7.5
+Cbleed7 bleed8 0 3.75f
+
+* photocurrent in nA
+Vlight light 0 1
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+echo "op_tail = $&v(tail1)"
+echo "op_mirror = $&v(mirror1)"
+echo "op_out = $&v(out0)"
+echo "op_det = $&v(det0)"
+
+alter vlight = 0.5
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_0_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_0_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_0_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_0_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 0.75
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_1_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_1_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_1_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_1_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 1
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_2_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_2_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_2_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_2_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 1.5
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_3_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_3_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_3_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_3_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 2
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_4_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_4_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_4_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_4_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 2.5
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_5_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_5_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_5_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_5_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 3
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_6_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_6_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_6_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_6_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 3.5
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_7_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_7_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_7_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_7_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 4
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_8_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_8_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_8_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_8_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 5
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_9_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_9_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_9_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_9_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 7
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_10_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_10_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_10_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_10_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+alter vlight = 10
+alter vprobe0 acmag=1
+alter iprobe0 acmag=0
+ac dec 20 1 100meg
+wrdata loop_single_11_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 20 1 100meg
+wrdata loop_single_11_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter vprobe0 acmag=1
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+alter vprobe3 acmag=1
+alter vprobe4 acmag=1
+alter vprobe5 acmag=1
+alter vprobe6 acmag=1
+alter vprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_11_voltage.txt v(gate0) i(vprobe0)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+alter vprobe3 acmag=0
+alter iprobe3 acmag=1
+alter vprobe4 acmag=0
+alter iprobe4 acmag=1
+alter vprobe5 acmag=0
+alter iprobe5 acmag=1
+alter vprobe6 acmag=0
+alter iprobe6 acmag=1
+alter vprobe7 acmag=0
+alter iprobe7 acmag=1
+ac dec 20 1 100meg
+wrdata loop_common_11_current.txt v(gate0) i(vprobe0)
+alter iprobe0 acmag=0
+alter iprobe1 acmag=0
+alter iprobe2 acmag=0
+alter iprobe3 acmag=0
+alter iprobe4 acmag=0
+alter iprobe5 acmag=0
+alter iprobe6 acmag=0
+alter iprobe7 acmag=0
+
+setplot new
+let point = vector(12)
+let photocurrent = vector(12)
+let photocurrent[0] = 0.5e-9
+let photocurrent[1] = 0.75e-9
+let photocurrent[2] = 1e-9
+let photocurrent[3] = 1.5e-9
+let photocurrent[4] = 2e-9
+let photocurrent[5] = 2.5e-9
+let photocurrent[6] = 3e-9
+let photocurrent[7] = 3.5e-9
+let photocurrent[8] = 4e-9
+let photocurrent[9] = 5e-9
+let photocurrent[10] = 7e-9
+let photocurrent[11] = 10e-9
+wrdata loop_currents.txt photocurrent
+.endc
+.end

@@ -1,0 +1,24 @@
+source [file join [file dirname [info script]] post.tcl]
+
+post::run {
+    set table [post::table overrange.txt]
+    set normal [measure::column $table normal]
+    set over [measure::column $table over_range]
+    set recovery [measure::column $table recovery]
+    set full_scale 0.8
+
+    # pixel 0 was over range in the frame before
+    post::figure recovery_pct [expr {100.0 * abs([lindex $recovery 0] - [lindex $normal 0]) / $full_scale}]
+
+    set errors {}
+    set labels {}
+    foreach pixel {1 2 3 4 5 6 7} {
+        foreach frame {over recovery} {
+            lappend errors [expr {100.0 * abs([lindex [set $frame] $pixel] - [lindex $normal $pixel]) / $full_scale}]
+            lappend labels "pixel $pixel, $frame frame"
+        }
+    }
+    lassign [measure::worst max $errors $labels] value where
+    post::figure neighbour_pct $value
+    post::note "largest neighbour error at $where"
+}

@@ -1,0 +1,54 @@
+source [file join [file dirname [info script]] post.tcl]
+
+post::run {
+    set table [post::table swing.txt]
+    set instants [measure::column $table release]
+
+    set swings {}
+    set inls {}
+    set late {}
+    set early {}
+    set labels {}
+    set places {}
+    foreach column {0 1 2 3 4 5 6 7} {
+        set before [measure::column $table col${column}_450]
+        set sample [measure::column $table col${column}_500]
+        set after [measure::column $table col${column}_550]
+
+        # one photocurrent, so charge is proportional to the read instant
+        lappend swings [measure::linear_swing $instants $sample 1.0]
+
+        set dark [lindex $sample 0]
+        set first {}
+        set values {}
+        foreach instant $instants value $sample {
+            if {abs($value - $dark) <= 0.8} {
+                lappend first $instant
+                lappend values $value
+            }
+        }
+        lappend inls [measure::inl_pct $first $values 0.8]
+        lappend labels "column $column"
+
+        set read 0
+        foreach a $before b $sample c $after {
+            lappend late [expr {1000.0 * abs($c - $b)}]
+            lappend early [expr {1000.0 * abs($b - $a)}]
+            lappend places "column $column, read $read at [format %.3f [expr {abs($b - $dark)}]] V of swing"
+            incr read
+        }
+    }
+
+    post::figure linear_swing_v [tcl::mathfunc::min {*}$swings]
+    lassign [measure::worst max $inls $labels] value where
+    post::figure inl_pct $value
+    post::note "largest INL over the first 0.8 V at $where"
+
+    lassign [measure::worst max $late $places] value where
+    post::figure settle_mv $value
+    post::note "largest move from 500 to 550 ns at $where"
+    lassign [measure::worst max $early $places] value where
+    post::figure settle_early_mv $value
+    post::note "largest move from 450 to 500 ns at $where"
+    post::figure settle_both_mv [expr {max([tcl::mathfunc::max {*}$late], [tcl::mathfunc::max {*}$early])}]
+}
