@@ -1,6 +1,7 @@
 input-referred noise of one pixel, integration node held
 .include ../cells/sbdi_row.spice
 .include ../cells/sbdi_frontend.spice
+.include ../cells/column_discharge.spice
 .include detectors.inc
 .param vdet_bias=0.42 photocurrent=2.5n
 
@@ -46,14 +47,20 @@ Vint7 xrow.xpix7.int 0 {hold_level}
 Hsense sense 0 Vint0 1
 Rsense sense 0 1g noisy=0
 
-* a lone frontend for the capacitance of the integration node and the follower gain
-Xcap vdd 0 cap_det 0 cap_int cap_col vdd vdd 0 sbdi_frontend
+* a lone frontend for the capacitance of the integration node
+Xcap vdd 0 cap_det 0 cap_int cap_col vdd 0 vdd sbdi_frontend
 Vcap_det cap_det 0 {vdet_bias}
 Ccap_col cap_col 0 1p
-Iload cap_col 0 80n
 Icap 0 cap_int dc 0 ac 1
 Vcap_level cap_level 0 {hold_level}
 Rcap cap_int cap_level 1g
+
+* a lone read path, selected, with the column bleed on the row's bleed line
+Xread vdd 0 read_det 0 read_int read_col vdd vdd 0 sbdi_frontend
+Vread_det read_det 0 {vdet_bias}
+Vread_int read_int 0 dc {hold_level} ac 0
+Ccol_read read_col 0 1p
+Xread_bleed 0 read_col 0 xrow.bleed1 column_discharge
 
 .control
 set wr_vecnames
@@ -64,22 +71,33 @@ echo "op_mirror = $&v(xrow.mirror1)"
 echo "op_out = $&v(xrow.xpix0.out)"
 echo "op_det = $&v(det0)"
 
-* gain at 1 kHz, capacitance at 100 kHz where the 1 Gohm bias is negligible
+* capacitance at 100 kHz, where the 1 Gohm bias is negligible
 ac dec 1 1k 100k
 let drive = v(cap_int)
-let response = v(cap_col)
 let capacitance = 1 / (2 * pi * 100k * abs(drive[2]))
-let follower_gain = abs(response[0] / drive[0])
-let capacitance_ff = capacitance * 1e15
+
+* gain of the read path at 1 kHz
+alter icap acmag=0
+alter vread_int acmag=1
+ac dec 2 1k 10k
+let response = v(read_col)
+let follower_gain = abs(response[0])
+alter vread_int acmag=0
+alter icap acmag=1
+let capacitance_ff = ac1.capacitance * 1e15
 echo "integration_capacitance_ff = $&capacitance_ff"
 echo "follower_gain = $&follower_gain"
 
+* the spectra come in the plot before the integrated noise
 noise v(sense) ilight dec 20 1 100meg
-setplot noise1
+setplot previous
 wrdata noise.txt onoise_spectrum
-setplot new
+
+* column noise of one read, settled with the bleed, above the read rate
+noise v(read_col) vread_int dec 20 100k 10g
+let read_noise = onoise_total
 let capacitance = ac1.capacitance
-let follower_gain = ac1.follower_gain
-wrdata noise_parts.txt follower_gain
+let follower_gain = ac2.follower_gain
+wrdata noise_parts.txt capacitance follower_gain read_noise
 .endc
 .end

@@ -55,12 +55,23 @@ foreach file $files {
     }
 }
 
+# listed misses count with the skipped tests
+set missed 0
+set unlisted 0
 foreach name $failures {
     if {$name in $listed} {
         puts "listed miss: $name"
+        incr missed
     } else {
-        set broken 1
+        incr unlisted
     }
 }
-puts "$tally(passed) passed, $tally(failed) failed, $tally(skipped) skipped"
+if {$unlisted > 0} {
+    set broken 1
+}
+if {$tally(passed) + $tally(failed) == 0} {
+    puts "no test ran"
+    set broken 1
+}
+puts "$tally(passed) passed, $unlisted failed, [expr {$missed + $tally(skipped)}] skipped"
 ExitRunner $broken

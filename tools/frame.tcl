@@ -2,9 +2,9 @@ source [file join [file dirname [info script]] post.tcl]
 
 post::run {
     set table [post::table frame.txt]
-    set currents [measure::column $table photocurrent]
-    set resets [measure::column $table reset_level]
-    set levels [measure::column $table signal_level]
+    set currents [post::pixels $table photocurrent]
+    set resets [post::pixels $table reset_level]
+    set levels [post::pixels $table signal_level]
 
     # correlated read of each column
     set signals {}

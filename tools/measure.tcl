@@ -577,3 +577,29 @@ proc measure::phase_margin {freqs treal timag} {
     }
     return [dict create pm_deg $margin crossover_hz $crossover dc_gain $dcGain]
 }
+
+# peaking of a transfer function
+
+proc measure::peaking_db {freqs re im} {
+    set freqs [Numbers freqs $freqs 2]
+    set re [Numbers re $re 2]
+    set im [Numbers im $im 2]
+    SameLength freqs $freqs re $re
+    SameLength freqs $freqs im $im
+    if {[Direction freqs $freqs] < 0} {
+        Fail "freqs must increase"
+    }
+    if {[lindex $freqs 0] <= 0} {
+        Fail "freqs must be positive, first is [lindex $freqs 0]"
+    }
+
+    set low [expr {hypot([lindex $re 0], [lindex $im 0])}]
+    if {$low == 0} {
+        Fail "|H| is zero at the lowest frequency, [lindex $freqs 0] Hz"
+    }
+    set peak $low
+    foreach real $re imaginary $im {
+        set peak [expr {max($peak, hypot($real, $imaginary))}]
+    }
+    return [expr {20.0 * log10($peak / $low)}]
+}

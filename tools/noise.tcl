@@ -1,8 +1,5 @@
 source [file join [file dirname [info script]] post.tcl]
 
-# a weak-inversion follower charging the column leaves n kT/2C on it
-set follower_slope 1.5
-set column_capacitance 1e-12
 set window 80e-6
 set boltzmann 1.380649e-23
 set electron 1.602176634e-19
@@ -21,8 +18,10 @@ post::run {
     set capacitance [lindex [measure::column $parts capacitance] 0]
     set gain [lindex [measure::column $parts follower_gain] 0]
     set reset [expr {sqrt($boltzmann * $kelvin * $capacitance) / $electron}]
-    set read [expr {sqrt($follower_slope * $boltzmann * $kelvin / (2.0 * $column_capacitance))
-                    * $capacitance / ($gain * $electron)}]
+
+    # column noise of the read path, referred to the integration node
+    set column [lindex [measure::column $parts read_noise] 0]
+    set read [expr {$column * $capacitance / ($gain * $electron)}]
 
     post::figure amplifier_e $amplifier
     post::figure reset_e $reset

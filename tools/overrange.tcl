@@ -2,9 +2,13 @@ source [file join [file dirname [info script]] post.tcl]
 
 post::run {
     set table [post::table overrange.txt]
-    set normal [measure::column $table normal]
-    set over [measure::column $table over_range]
-    set recovery [measure::column $table recovery]
+    if {[post::pixels $table pixel] ne {0 1 2 3 4 5 6 7}
+            && [lmap pixel [post::pixels $table pixel] {expr {int($pixel)}}] ne {0 1 2 3 4 5 6 7}} {
+        error "overrange: the rows are not pixels 0 to 7 in order"
+    }
+    set normal [post::pixels $table normal]
+    set over [post::pixels $table over_range]
+    set recovery [post::pixels $table recovery]
     set full_scale 0.8
 
     # pixel 0 was over range in the frame before

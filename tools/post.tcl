@@ -13,8 +13,21 @@ proc post::table {name} {
     measure::read_table [file join [setting SIGNOFF_DIR] $name]
 }
 
+# a column that must hold one value for each of the eight pixels
+proc post::pixels {table name} {
+    set values [measure::column $table $name]
+    if {[llength $values] != 8} {
+        error "post: $name has [llength $values] rows, one for each of 8 pixels expected"
+    }
+    return $values
+}
+
 proc post::figure {name value} {
-    puts [format "%s = %.6g" $name [measure::Finite $name $value]]
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]
+            || $number != $number || abs($number) > 1e300} {
+        error "post: $name is not a finite number: \"$value\""
+    }
+    puts [format "%s = %.6g" $name $number]
 }
 
 proc post::note {text} {

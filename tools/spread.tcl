@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] post.tcl]
 post::run {
     set table [post::table spread.txt]
     set offsets {}
-    foreach bias [measure::column $table detector_bias] common [measure::column $table detector_common] {
+    foreach bias [post::pixels $table detector_bias] common [post::pixels $table detector_common] {
         lappend offsets [expr {1000.0 * ($bias - $common)}]
     }
     post::figure vdet_var_mv2 [measure::variance $offsets]

@@ -18,14 +18,16 @@ post::run {
         # one photocurrent, so charge is proportional to the read instant
         lappend swings [measure::linear_swing $instants $sample 1.0]
 
+        # the reads up to the first one beyond 0.8 V from the dark level
         set dark [lindex $sample 0]
         set first {}
         set values {}
         foreach instant $instants value $sample {
-            if {abs($value - $dark) <= 0.8} {
-                lappend first $instant
-                lappend values $value
+            if {abs($value - $dark) > 0.8} {
+                break
             }
+            lappend first $instant
+            lappend values $value
         }
         lappend inls [measure::inl_pct $first $values 0.8]
         lappend labels "column $column"
@@ -39,7 +41,9 @@ post::run {
         }
     }
 
-    post::figure linear_swing_v [tcl::mathfunc::min {*}$swings]
+    lassign [measure::worst min $swings $labels] value where
+    post::figure linear_swing_v $value
+    post::note "smallest linear swing at $where"
     lassign [measure::worst max $inls $labels] value where
     post::figure inl_pct $value
     post::note "largest INL over the first 0.8 V at $where"

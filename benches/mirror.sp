@@ -1,0 +1,86 @@
+loop around the shared mirror, eight pixel halves with det and out held
+.include ../cells/sbdi_shared.spice
+.include ../cells/sbdi_half.spice
+.param vdet_bias=0.42 out_level=0.88
+
+Vdd vdd 0 {vdd}
+Vdetsrc vdet_src 0 {vdet_bias}
+Rdet vdet_src vdet 500
+Ibias ibias 0 20n
+Xshared vdd 0 ibias vdet tail0 mirror0 bleed0 sbdi_shared
+Cbleed bleed0 0 10f
+
+* pixel loops opened: det at vdet and out at its operating level, so only the shared loop is closed
+Xhalf0 vdd 0 det0 tail1 mirror1 out0 sbdi_half
+Vdet0 det0 vdet 0
+Vout0 out0 0 {out_level}
+Xhalf1 vdd 0 det1 tail2 mirror2 out1 sbdi_half
+Vdet1 det1 vdet 0
+Vout1 out1 0 {out_level}
+Xhalf2 vdd 0 det2 tail3 mirror3 out2 sbdi_half
+Vdet2 det2 vdet 0
+Vout2 out2 0 {out_level}
+Xhalf3 vdd 0 det3 tail4 mirror4 out3 sbdi_half
+Vdet3 det3 vdet 0
+Vout3 out3 0 {out_level}
+Xhalf4 vdd 0 det4 tail5 mirror5 out4 sbdi_half
+Vdet4 det4 vdet 0
+Vout4 out4 0 {out_level}
+Xhalf5 vdd 0 det5 tail6 mirror6 out5 sbdi_half
+Vdet5 det5 vdet 0
+Vout5 out5 0 {out_level}
+Xhalf6 vdd 0 det6 tail7 mirror7 out6 sbdi_half
+Vdet6 det6 vdet 0
+Vout6 out6 0 {out_level}
+Xhalf7 vdd 0 det7 tail8 mirror8 out7 sbdi_half
+Vdet7 det7 vdet 0
+Vout7 out7 0 {out_level}
+
+* estimated loads of the global lines
+Rtail0 tail0 tail1 7.5
+Ctail0 tail1 0 3.75f
+Rtail1 tail1 tail2 7.5
+Ctail1 tail2 0 3.75f
+Rtail2 tail2 tail3 7.5
+Ctail2 tail3 0 3.75f
+Rtail3 tail3 tail4 7.5
+Ctail3 tail4 0 3.75f
+Rtail4 tail4 tail5 7.5
+Ctail4 tail5 0 3.75f
+Rtail5 tail5 tail6 7.5
+Ctail5 tail6 0 3.75f
+Rtail6 tail6 tail7 7.5
+Ctail6 tail7 0 3.75f
+Rtail7 tail7 tail8 7.5
+Ctail7 tail8 0 3.75f
+Rmirror0 mirror0 mirror1 7.5
+Cmirror0 mirror1 0 3.75f
+Rmirror1 mirror1 mirror2 7.5
+Cmirror1 mirror2 0 3.75f
+Rmirror2 mirror2 mirror3 7.5
+Cmirror2 mirror3 0 3.75f
+Rmirror3 mirror3 mirror4 7.5
+Cmirror3 mirror4 0 3.75f
+Rmirror4 mirror4 mirror5 7.5
+Cmirror4 mirror5 0 3.75f
+Rmirror5 mirror5 mirror6 7.5
+Cmirror5 mirror6 0 3.75f
+Rmirror6 mirror6 mirror7 7.5
+Cmirror6 mirror7 0 3.75f
+Rmirror7 mirror7 mirror8 7.5
+Cmirror7 mirror8 0 3.75f
+
+* current probe into the drain node of the shared half
+Ixprobe 0 xshared.x dc 0 ac 1
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+echo "op_tail = $&v(tail1)"
+echo "op_mirror = $&v(mirror1)"
+echo "op_x = $&v(xshared.x)"
+ac dec 20 1 100meg
+wrdata mirror.txt v(mirror0) v(xshared.x)
+.endc
+.end

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and saw only the specification and the plan. Their findings were fixed in
+the plan, and each one is covered by a bench or a row of ``signoff/row.toml``.
+A second reading of the plan added the cases R1 to R4. The state column gives
+the result of the last ``signoff run signoff/row.toml`` on the schematic, and
+the figures are those of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 15 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - DR1
+     - The noise budget left out the amplifier noise that the loop impresses
+       on ``det`` and the 10 Mohm shunt turns into current, and counted the
+       column read as kT/2C where a weak-inversion follower gives n kT/2C.
+     - Blocks input_noise
+     - Budget rewritten with the shunt term. MP in weak inversion, the shared
+       half at three times the branch current, shunt noiseless in ``.noise``.
+       The power row is kept and the noise row has its recorded attempts.
+     - ``noise`` bench, which prints the amplifier, reset and read parts
+     - Open, 1238 e
+   * - DR2
+     - A plain diode for the shared mirror sits far below the pixels' ``out``,
+       so MN and MP see other drain voltages than MNS and MPS and every
+       detector settles millivolts off ``vdet``.
+     - Blocks efficiency and function rows
+     - Replica level shift in ``sbdi_shared``: a diode of 32 fingers of the
+       injection device at 2.5 nA each lifts the drain node x near the
+       pixels' ``out``, and two of the three reference mirror fingers sit at x.
+     - ``efficiency`` bench prints the largest offset, ``spread`` bench the
+       row's mean offset
+     - Closed, offset within 0.9 mV at 2.5 nA
+   * - DR3
+     - The skewed corner ran the wrong skew: Vsd(MP) is worst at ``fs``,
+       where a design sized at ``sf`` puts MP in triode.
+     - Blocks efficiency at an unrun corner
+     - ``fs_cold`` and ``sf_cold`` are both locked corners. Vsd(MP) of 0.2 V
+       or more at every corner.
+     - ``efficiency`` bench prints ``vsd_mp_v`` and ``tail_headroom_v``
+     - Closed, 0.34 V and 0.23 V at worst
+   * - DR4
+     - Mixed photocurrents in the swing bench turned the current dependence of
+       the efficiency into INL.
+     - Bench measured the wrong thing
+     - One photocurrent for all pixels, 28 non-destructive reads in one frame,
+       INL against I t.
+     - ``swing`` bench; tests of ``measure::linear_swing`` and
+       ``measure::inl_pct`` with a known bow
+     - Closed
+   * - DR5
+     - Compensation was not budgeted, and the worst margin lies between the
+       four currents that the loop bench sampled.
+     - Blocks noise or area
+     - Miller capacitor of about 0.27 pF from ``out`` to ``det`` in
+       ``sbdi_half`` (pmos in accumulation). Twelve currents from 0.5 to 10 nA.
+     - ``loop`` bench prints the worst margin, its current and crossover
+     - Closed, 62.9 degrees at worst
+   * - DR6
+     - With no static load the follower ends in weak inversion and the column
+       rises as n Vt ln t, a floor near the 5 mV limit.
+     - Degrades margin
+     - The follower's slope factor here is near 1.9, so the floor alone was
+       5.4 mV at tt. A bleed of 320 nA in ``column_discharge`` holds the
+       follower current at the sample. Its gate line comes from a 20 nA diode
+       in ``sbdi_shared`` and is decoupled there.
+     - ``swing`` bench reports ``settle_mv`` with the read and swing of the
+       worst case
+     - Closed, 0.9 mV at worst
+   * - DR7
+     - A pixel far over range loses much of its next frame, and the shared
+       tail moves its neighbours. No row saw it.
+     - Degrades a mode change
+     - Own rows for the recovery and the neighbours, and an anti-blooming
+       clamp (R3).
+     - ``overrange`` bench, rows ``overrange_recovery`` and
+       ``overrange_neighbours``
+     - Closed, 0.47 % and 0.11 % at worst
+   * - DR8
+     - The drawn core has two pixels on a tail sized for nine branches.
+     - Core bench measures the wrong thing
+     - The core bench scales ``ibias`` to three branches.
+     - Core bench, not built yet
+     - Open, listed in ``signoff/pending``
+   * - DR9
+     - No bench checked its operating point.
+     - Bench could measure a false state
+     - Every bench prints ``tail``, ``mirror``, ``out`` and ``det`` of pixel 0
+       (``op_*`` lines).
+     - Every bench
+     - Closed
+   * - DR10
+     - The planted fault that must move a model figure had no row to fail.
+     - Fault could not be caught
+     - The model agreement compares block-run parameters with the whole row.
+     - Model bench, not built yet
+     - Open, listed in ``signoff/pending``
+   * - R1
+     - With untrimmed offsets a pixel settled below ``vdet`` draws shunt
+       current that the NMOS injection device cannot return, so it is blind
+       at low photocurrent, and no row runs mismatch on the efficiency.
+     - Could block efficiency
+     - MP is 50 um2 and MN 64 um2, and the level shift keeps the systematic
+       offset under 1 mV, so the pooled sigma is about 1 mV and a 3 sigma
+       pixel is blind only below 0.3 nA, well under the 1 nA of the row.
+       Detector common kept at ``vdet``.
+     - Own row ``injection_efficiency_mismatch``: the efficiency bench on 30
+       fixed-seed mismatch samples, every one held to 0.95
+     - Closed, 0.989 at worst
+   * - R2
+     - A follower level shift closes a slow loop around the shared mirror,
+       and all eight pixels moving together close a loop through it that a
+       one-pixel break never sees.
+     - Could make the row ring in a uniform scene
+     - The level shift is a diode, not a follower, so the loop around the
+       mirror has a gain near two and stays damped. The common-mode loop
+       needed the Miller capacitor doubled (26 degrees before).
+     - Own rows ``common_mode_stability`` (all eight loops broken together,
+       Tian's method) and ``shared_mirror_damping`` (``mirror`` bench)
+     - Closed, 53.5 degrees and 0 dB at worst
+   * - R3
+     - After over range nothing pulls ``det`` down, so the pixel loses about
+       7 % of full scale in its next frame.
+     - Degrades a mode change
+     - Anti-blooming clamp in ``sbdi_frontend``: an NMOS from vdd to ``int``
+       with its gate on the injection gate. It is off in the linear range and
+       holds ``int`` up once the loop raises the gate, so ``det`` stays
+       regulated. The recovery error fell from 23 % to 0.7 % of full scale.
+     - Own rows ``overrange_recovery`` and ``overrange_neighbours`` at every
+       corner
+     - Closed
+   * - R4
+     - The settling row moves the sample only later, while the earlier move is
+       larger.
+     - Could pass a design that misses the requirement
+     - The swing bench also samples 450 ns after release.
+     - Own row ``column_settling_both``, the larger of the two moves
+     - Closed, 1.3 mV at worst
