@@ -171,585 +171,44 @@ echo "op_mirror = $&v(mirror1)"
 echo "op_out = $&v(out0)"
 echo "op_det = $&v(det0)"
 
-alter vlight = 0.5
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_0_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_0_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_0_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_0_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
+* photocurrents in nA, up to twice the 10 nA of the stability row for the over-range case
+setplot const
+let currents = vector(14)
+compose currents values 0.5 0.75 1 1.5 2 2.5 3 3.5 4 5 7 10 15 20
+foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let current = const.currents[$point]
+  alter vlight = $&current
 
-alter vlight = 0.75
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_1_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_1_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_1_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_1_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
+  * pixel 0 alone
+  alter vprobe0 acmag=1
+  ac dec 20 1 100meg
+  wrdata loop_single_{$point}_voltage.txt v(gate0) i(vprobe0)
+  alter vprobe0 acmag=0
+  alter iprobe0 acmag=1
+  ac dec 20 1 100meg
+  wrdata loop_single_{$point}_current.txt v(gate0) i(vprobe0)
+  alter iprobe0 acmag=0
 
-alter vlight = 1
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_2_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_2_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_2_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_2_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
-
-alter vlight = 1.5
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_3_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_3_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_3_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_3_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
-
-alter vlight = 2
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_4_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_4_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_4_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_4_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
-
-alter vlight = 2.5
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_5_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_5_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_5_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_5_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
-
-alter vlight = 3
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_6_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_6_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_6_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_6_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
-
-alter vlight = 3.5
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_7_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_7_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_7_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_7_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
-
-alter vlight = 4
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_8_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_8_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_8_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_8_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
-
-alter vlight = 5
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_9_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_9_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_9_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_9_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
-
-alter vlight = 7
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_10_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_10_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_10_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_10_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
-
-alter vlight = 10
-alter vprobe0 acmag=1
-alter iprobe0 acmag=0
-ac dec 20 1 100meg
-wrdata loop_single_11_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-ac dec 20 1 100meg
-wrdata loop_single_11_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter vprobe0 acmag=1
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-alter vprobe4 acmag=1
-alter vprobe5 acmag=1
-alter vprobe6 acmag=1
-alter vprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_11_voltage.txt v(gate0) i(vprobe0)
-alter vprobe0 acmag=0
-alter iprobe0 acmag=1
-alter vprobe1 acmag=0
-alter iprobe1 acmag=1
-alter vprobe2 acmag=0
-alter iprobe2 acmag=1
-alter vprobe3 acmag=0
-alter iprobe3 acmag=1
-alter vprobe4 acmag=0
-alter iprobe4 acmag=1
-alter vprobe5 acmag=0
-alter iprobe5 acmag=1
-alter vprobe6 acmag=0
-alter iprobe6 acmag=1
-alter vprobe7 acmag=0
-alter iprobe7 acmag=1
-ac dec 20 1 100meg
-wrdata loop_common_11_current.txt v(gate0) i(vprobe0)
-alter iprobe0 acmag=0
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter iprobe4 acmag=0
-alter iprobe5 acmag=0
-alter iprobe6 acmag=0
-alter iprobe7 acmag=0
+  * all eight loops broken and driven together
+  foreach pixel 0 1 2 3 4 5 6 7
+    alter vprobe{$pixel} acmag=1
+  end
+  ac dec 20 1 100meg
+  wrdata loop_common_{$point}_voltage.txt v(gate0) i(vprobe0)
+  foreach pixel 0 1 2 3 4 5 6 7
+    alter vprobe{$pixel} acmag=0
+    alter iprobe{$pixel} acmag=1
+  end
+  ac dec 20 1 100meg
+  wrdata loop_common_{$point}_current.txt v(gate0) i(vprobe0)
+  foreach pixel 0 1 2 3 4 5 6 7
+    alter iprobe{$pixel} acmag=0
+  end
+end
 
 setplot new
-let point = vector(12)
-let photocurrent = vector(12)
-let photocurrent[0] = 0.5e-9
-let photocurrent[1] = 0.75e-9
-let photocurrent[2] = 1e-9
-let photocurrent[3] = 1.5e-9
-let photocurrent[4] = 2e-9
-let photocurrent[5] = 2.5e-9
-let photocurrent[6] = 3e-9
-let photocurrent[7] = 3.5e-9
-let photocurrent[8] = 4e-9
-let photocurrent[9] = 5e-9
-let photocurrent[10] = 7e-9
-let photocurrent[11] = 10e-9
+let index = vector(14)
+let photocurrent = const.currents * 1e-9
 wrdata loop_currents.txt photocurrent
 .endc
 .end

@@ -6,7 +6,7 @@ XMP out det tail tail sky130_fd_pr__pfet_01v8 w=25 l=2 as=7.25 ad=7.25 ps=50.58 
 * mirror device, long for output resistance and matching
 XMN out mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* miller capacitor, about 0.25 pF: pmos in accumulation, its well at det
+* miller capacitor, about 0.22 pF: pmos in accumulation, its well at det
 XMC det out det det sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * estimated wire load

@@ -4,9 +4,14 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it and saw only the specification and the plan. Their findings were fixed in
 the plan, and each one is covered by a bench or a row of ``signoff/row.toml``.
-A second reading of the plan added the cases R1 to R4. The state column gives
-the result of the last ``signoff run signoff/row.toml`` on the schematic, and
-the figures are those of that run.
+A second reading of the plan added the cases R1 to R4. The changes that the
+first cut made to the plan (the diode level shift, the Miller capacitor, the
+anti-blooming clamp, the column bleed and its bias line, and the
+low-threshold select) were then reviewed in the same way, by a reviewer who
+saw the specification, the plan and a description of the changes but not the
+netlists. That review gave C1 to C4. The state column gives the result of the
+``signoff run signoff/row.toml`` on the schematic whose figures the README
+lists.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +32,7 @@ the figures are those of that run.
        half at three times the branch current, shunt noiseless in ``.noise``.
        The power row is kept and the noise row has its recorded attempts.
      - ``noise`` bench, which prints the amplifier, reset and read parts
-     - Open, 1238 e
+     - Open, 1288 e
    * - DR2
      - A plain diode for the shared mirror sits far below the pixels' ``out``,
        so MN and MP see other drain voltages than MNS and MPS and every
@@ -38,7 +43,7 @@ the figures are those of that run.
        pixels' ``out``, and two of the three reference mirror fingers sit at x.
      - ``efficiency`` bench prints the largest offset, ``spread`` bench the
        row's mean offset
-     - Closed, offset within 0.9 mV at 2.5 nA
+     - Closed, offset within 0.92 mV at 2.5 nA
    * - DR3
      - The skewed corner ran the wrong skew: Vsd(MP) is worst at ``fs``,
        where a design sized at ``sf`` puts MP in triode.
@@ -60,7 +65,7 @@ the figures are those of that run.
      - Compensation was not budgeted, and the worst margin lies between the
        four currents that the loop bench sampled.
      - Blocks noise or area
-     - Miller capacitor of about 0.27 pF from ``out`` to ``det`` in
+     - Miller capacitor of about 0.22 pF from ``out`` to ``det`` in
        ``sbdi_half`` (pmos in accumulation). Twelve currents from 0.5 to 10 nA.
      - ``loop`` bench prints the worst margin, its current and crossover
      - Closed, 62.9 degrees at worst
@@ -144,3 +149,45 @@ the figures are those of that run.
      - The swing bench also samples 450 ns after release.
      - Own row ``column_settling_both``, the larger of the two moves
      - Closed, 1.3 mV at worst
+   * - C1
+     - The column bleed adds its own 2qI to the column, so the read term is
+       n kT/C rather than n kT/2C, about 420 e where the noise bench assumed
+       177 e.
+     - Raises input_noise
+     - The noise bench now takes the read term from ``.noise`` of a selected
+       read path with the bleed in it, integrated from 100 kHz (396 e at tt).
+       A bleed of lower transconductance would cost column swing at the
+       bottom and was not tried.
+     - ``noise`` bench, ``read_e``
+     - Open, part of the noise row
+   * - C2
+     - The common-mode loop has the least margin, and above 10 nA it falls to
+       about 20 degrees, so a uniform scene over range rings.
+     - Degrades a mode change
+     - The stability sweep runs on to 15 and 20 nA, with an own row. A larger
+       Miller capacitor meets it but breaks the over-range recovery, so the
+       row stays open.
+     - Own row ``overrange_common_mode_stability``
+     - Open, 24 degrees at 20 nA (fs_cold)
+   * - C3
+     - The level shift tracks process but not ``vdet``, so the offset leaves
+       1 mV at the ends of the allowed ``vdet`` range.
+     - Degrades the detector bias
+     - ``vdet`` is specified at 0.42 V. At 0.35 V and 0.46 V the offset
+       reaches 1.4 mV (fs_cold) and -1.2 mV (sf_cold), which is a common
+       pedestal of 0.14 nA and leaves the efficiency unchanged.
+     - Own row ``detector_offset`` at 0.42 V;
+       ``signoff sim signoff/row.toml efficiency --at vdet_bias=0.35,0.46``
+     - Closed at 0.42 V, open over the range
+   * - C4
+     - With the n-wells of MP and MPS at vdd the tail headroom at sf_cold is
+       0.18 V, under the planned 0.2 V.
+     - Budget line only
+     - The wells of MP and MPS are tied to ``tail``, which gives 0.23 V.
+     - ``efficiency`` bench, ``tail_headroom_v``
+     - Closed, 0.23 V
+
+The same reviewer could not reproduce the dead zone of a standard select gate
+in a DC sweep. In the read itself, with the bleed at 320 nA and 500 ns to
+settle, the standard pair gives a linear swing of 68 mV and an INL of 5.8 % at
+ss_cold, against 0.91 V and 0.16 % with the low-threshold pair.

@@ -39,6 +39,20 @@ was doubled to 8 um by 4 um, which brought the crossover down. The worst
 margin is now 53.5 degrees (fs_cold) for the common mode and 62.9 degrees for
 one pixel.
 
+Common-mode loop over range
+---------------------------
+
+The stability sweep runs on to 15 and 20 nA for the over-range case. With all
+eight loops broken together the margin at 20 nA is 27 degrees at tt and 24
+degrees at fs_cold, against 52 degrees for one pixel, so a uniform scene at four times full scale rings
+until the integration nodes reach the clamp. Doubling the Miller capacitor
+again (8 um by 8 um) raised it to 55 degrees at tt and 52 degrees at fs_cold,
+but the larger capacitor holds more charge from the clamped state and the
+over-range recovery error rose to 2.6 % to 4.5 % of full scale. Halving the
+mirror devices (4 um by 8 um) raised it to 40 degrees and the amplifier noise
+to 1354 e, with a 1.3 mV offset at fs_cold. Neither was adopted, and the row
+stays open.
+
 Signal lost after over range
 ----------------------------
 
@@ -69,7 +83,7 @@ the gate charge that the bleed devices give up when their drains leave
 triode, and the line took tens of microseconds to return. The bleed devices
 were shortened to 1 um, which cuts that charge eightfold, and the line has
 about 7 pF of decoupling in ``sbdi_shared``. The INL is now 0.19 % at tt and
-0.25 % at worst.
+0.27 % at worst.
 
 Dead zone of the select switch
 ------------------------------
@@ -79,8 +93,9 @@ At 1.62 V and 0 C the column did not follow ``int`` over its first 100 mV
 plus the PMOS threshold below vdd, and the kit's pfet_01v8 alone needs about
 1 V when cold. The select devices are now the low-threshold variants, and the
 linear swing is 0.89 V at worst (fs_cold). A select switch in the follower's
-drain was tried as well; it leaves the follower's channel charge on ``int``
-while the pixel is not selected and was dropped.
+drain was tried as well, before the bleed line was mended, and gave 0.23 V of
+linear swing at ss_cold. It was not taken further, because it also leaves the
+follower's channel charge on ``int`` while the pixel is not selected.
 
 Noise
 -----
@@ -89,7 +104,8 @@ The noise row is held at 400 e. Each attempt gives what changed and the
 figure of ``signoff sim signoff/row.toml noise --corner tt``.
 
 Attempt 1. The first cut as described above, at 0.26 uW a pixel: 1238 e
-(amplifier 1191 e, reset 286 e, read 177 e). A breakdown of the ``.noise``
+(amplifier 1191 e, reset 286 e, read 177 e, the read taken then as
+n kT/2C of the column with n = 1.5). A breakdown of the ``.noise``
 run by device, weighted by the 80 us window, gives MN 850 e (thermal 571 e,
 flicker 630 e), MP 475 e, the shared MNS, MD and MPS 401 e, 279 e and 272 e,
 and the injection device 343 e. MN has 1.85 uS against 1.44 uS for MP at
@@ -100,3 +116,16 @@ near 2.1, which lowers the transconductance of MP. The plan's estimate of
 inversion, cut its transconductance to 1.13 uS but lifted the mirror gate to
 0.65 V, moved the detector offset to 4.6 mV at fs_cold, and left the amplifier
 noise at 1197 e because its flicker noise rose.
+
+The read part is now taken from ``.noise`` of a selected read path with the
+column bleed in it, integrated from 100 kHz. The bleed adds its own 2qI, so
+the read part rose to 396 e and the same circuit gives 1288 e.
+
+Attempt 2. Each mirror unit (MN, and the three reference units) made of three
+nfet_01v8 of 0.42 um by 20 um in series, nearer strong inversion, with the
+mirror a plain diode whose gate then sits near the pixels' ``out``, so no
+level shift is needed: 943 e (amplifier 807 e, read 396 e). The offset stayed
+within 0.4 mV at four corners, but the common-mode loop fell to 44 degrees at
+tt and 40 degrees at fs_cold, and the operating point did not converge at
+ss_cold. With two devices in series and the Miller capacitor doubled again the
+amplifier part was 955 e. Not adopted.

@@ -309,9 +309,10 @@ test overrange-2.3 {last line cut short} -body {
 # loop
 
 # Each pair of runs holds T = 100 / ((1 + j f/1 kHz) (1 + j f/fp)), 10
-# points a decade. The single loops have fp = 60, 150 and 300 kHz and the
-# common loops 300, 150 and 80 kHz, so the worst single margin is at the
-# lowest photocurrent and the worst common one at the highest.
+# points a decade, at 0.5, 2 and 10 nA for the rows and 15 and 20 nA over
+# range. The single loops have fp = 60, 150, 300, 70 and 100 kHz and the
+# common loops 300, 150, 80, 90 and 40 kHz, so the worst single margins are
+# the first of each range and the worst common ones the last.
 proc two_pole_margin {pole} {
     global pi
     set a [expr {1 / (1e3 * $pole) ** 2}]
@@ -321,7 +322,7 @@ proc two_pole_margin {pole} {
 }
 
 proc loop_note {note} {
-    if {![regexp {^(\w+): worst margin at (\S+) nA, crossover (\S+) kHz, loop gain (\S+)$} \
+    if {![regexp {^(\w+): worst at (\S+) nA, crossover (\S+) kHz, loop gain (\S+)$} \
             $note -> kind current crossover gain]} {
         return "unexpected note: $note"
     }
@@ -332,15 +333,19 @@ test loop-1.1 {worst single margin first, worst common margin last} -body {
     set run [post loop loop/margins]
     lassign [two_pole_margin 60e3] single singleCrossing
     lassign [two_pole_margin 80e3] common commonCrossing
+    lassign [two_pole_margin 70e3] overSingle overSingleCrossing
+    lassign [two_pole_margin 40e3] overCommon overCommonCrossing
     set notes {}
-    foreach note [dict get $run notes] crossing [list $singleCrossing $commonCrossing] {
+    foreach note [dict get $run notes] crossing [list $singleCrossing $commonCrossing $overSingleCrossing $overCommonCrossing] {
         lassign [loop_note $note] kind current crossover gain
         lappend notes [list $kind $current [expr {abs($crossover * 1e3 / $crossing - 1) < 0.01}] $gain]
     }
     list [dict get $run code] [names $run] \
             [figure_abs $run phase_margin_deg $single 0.2] \
-            [figure_abs $run common_phase_margin_deg $common 0.2] $notes
-} -result {0 {phase_margin_deg common_phase_margin_deg} ok ok {{single 0.5 1 100} {common 10 1 100}}}
+            [figure_abs $run common_phase_margin_deg $common 0.2] \
+            [figure_abs $run overrange_phase_margin_deg $overSingle 0.2] \
+            [figure_abs $run overrange_common_phase_margin_deg $overCommon 0.2] $notes
+} -result {0 {phase_margin_deg common_phase_margin_deg overrange_phase_margin_deg overrange_common_phase_margin_deg} ok ok ok ok {{phase_margin_deg 0.5 1 100} {common_phase_margin_deg 10 1 100} {overrange_phase_margin_deg 15 1 100} {overrange_common_phase_margin_deg 20 1 100}}}
 
 test loop-2.1 {missing current-injection run} -body {
     fails [post loop loop/missing_file] {*no such file:*loop_common_0_current.txt*}

@@ -20,23 +20,32 @@ proc loop_gain {prefix} {
 
 post::run {
     set currents [measure::column [post::table loop_currents.txt] photocurrent]
+
+    # the stability rows hold from 0.5 to 10 nA, and the points above are the over-range case
     foreach kind {single common} {
-        set margins {}
-        set labels {}
+        foreach range {row over} {
+            set margins($kind,$range) {}
+            set labels($kind,$range) {}
+        }
         set point 0
         foreach current $currents {
             set result [loop_gain loop_${kind}_$point]
-            lappend margins [dict get $result pm_deg]
-            lappend labels [format "%.3g nA, crossover %.3g kHz, loop gain %.3g" \
+            set range [expr {$current <= 10.001e-9 ? "row" : "over"}]
+            lappend margins($kind,$range) [dict get $result pm_deg]
+            lappend labels($kind,$range) [format "%.3g nA, crossover %.3g kHz, loop gain %.3g" \
                 [expr {$current * 1e9}] [expr {[dict get $result crossover_hz] / 1e3}] [dict get $result dc_gain]]
             incr point
         }
-        lassign [measure::worst min $margins $labels] value where
-        if {$kind eq "single"} {
-            post::figure phase_margin_deg $value
-        } else {
-            post::figure common_phase_margin_deg $value
-        }
-        post::note "$kind: worst margin at $where"
+    }
+
+    foreach {name kind range} {
+        phase_margin_deg single row
+        common_phase_margin_deg common row
+        overrange_phase_margin_deg single over
+        overrange_common_phase_margin_deg common over
+    } {
+        lassign [measure::worst min $margins($kind,$range) $labels($kind,$range)] value where
+        post::figure $name $value
+        post::note "$name: worst at $where"
     }
 }

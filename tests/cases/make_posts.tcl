@@ -401,9 +401,9 @@ proc loop_tables {frequencies photocurrents poles} {
 
 set folder [file join $root loop]
 file delete -force $folder
-write_case [file join $folder margins] [loop_tables [logspace 10 1e7 10] {0.5e-9 2e-9 10e-9} {
-    single {60e3 150e3 300e3}
-    common {300e3 150e3 80e3}
+write_case [file join $folder margins] [loop_tables [logspace 10 1e7 10] {0.5e-9 2e-9 10e-9 15e-9 20e-9} {
+    single {60e3 150e3 300e3 70e3 100e3}
+    common {300e3 150e3 80e3 90e3 40e3}
 }]
 set tables [loop_tables [logspace 10 1e7 5] {1e-9} {single {150e3} common {150e3}}]
 write_case [file join $folder missing_file] [dict remove $tables loop_common_0_current.txt]

@@ -33,10 +33,11 @@ reset has charged to vdd, into `det`. The circuits are hand-written SPICE in
 
 ## Results
 
-Figures of `signoff run signoff/row.toml` on the schematic over the five
-corners of the specification (tt; ss, 1.62 V, 0 C; ff, 1.98 V, 70 C; sf and
-fs, 1.62 V, 0 C), worst corner named. No block is drawn yet, so no figure is
-from an extracted layout, and the model is not built.
+Figures of `signoff run signoff/row.toml` on the schematic, run on
+2026-12-21 over the five corners of the specification (tt; ss, 1.62 V, 0 C;
+ff, 1.98 V, 70 C; sf and fs, 1.62 V, 0 C), with the worst corner named. No
+block is drawn yet, so no figure is from an extracted layout, and the model
+is not built.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -44,11 +45,11 @@ from an extracted layout, and the model is not built.
 | injection efficiency at 1 nA (stretch) | 0.95 min | 0.974 | ff_hot |
 | detector-bias spread, pooled variance | 36 mV^2 max | 0.99 mV^2 | tt, 30 samples |
 | linear output swing | 0.8 V min | 0.89 V | fs_cold |
-| output INL | 1 % max | 0.25 % | sf_cold |
-| column settling, 500 to 550 ns | 5 mV max | 0.89 mV | sf_cold |
-| input-referred noise | 400 e max | 1238 e, missed | tt |
+| output INL | 1 % max | 0.27 % | sf_cold |
+| column settling, 500 to 550 ns | 5 mV max | 0.91 mV | sf_cold |
+| input-referred noise | 400 e max | 1288 e, missed | tt |
 | power per pixel | 0.3 uW max | 0.257 uW | tt |
-| function error, typical | 2 % max | 0.54 % | tt |
+| function error, typical | 2 % max | 0.53 % | tt |
 | function error, every corner | 2 % max | 0.79 % | ff_hot |
 | loop phase margin, 0.5 to 10 nA | 45 deg min | 62.9 deg | fs_cold |
 | model agreement | 1 % max | not built | |
@@ -58,11 +59,13 @@ Rows of the project's own, from the same run:
 | row | limit | figure | where |
 |---|---|---|---|
 | efficiency on 30 mismatch samples | 0.95 min | 0.989 | tt |
-| column settling, 450 or 550 ns | 5 mV max | 1.27 mV | sf_cold |
+| detector offset at 2.5 nA, vdet 0.42 V | +-1 mV | -0.92 mV | sf_cold |
+| column settling, 450 or 550 ns | 5 mV max | 1.28 mV | sf_cold |
 | common-mode loop phase margin | 45 deg min | 53.5 deg | fs_cold |
 | shared mirror peaking | 1 dB max | 0 dB | every corner |
 | over-range recovery | 1 % max | 0.47 % | ff_hot |
 | over-range neighbours | 1 % max | 0.11 % | ff_hot |
+| common-mode loop margin at 15 and 20 nA | 45 deg min | 23.9 deg, missed | fs_cold |
 
 Everything not met or not built yet is listed in `signoff/pending`.
 
