@@ -40,12 +40,8 @@ post::run {
         lappend headroom [expr {$supply - $tail}]
     }
 
-    lassign [measure::worst min $incremental $labels] value where
-    post::figure incremental $value
-    post::note "lowest incremental efficiency at $where"
-    lassign [measure::worst min $at_1na $labels] value where
-    post::figure at_1na $value
-    post::note "lowest efficiency at 1 nA at $where"
+    post::worst min incremental $incremental $labels "lowest incremental efficiency"
+    post::worst min at_1na $at_1na $labels "lowest efficiency at 1 nA"
 
     set magnitudes {}
     foreach offset $offsets {

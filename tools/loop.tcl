@@ -44,8 +44,6 @@ post::run {
         overrange_phase_margin_deg single over
         overrange_common_phase_margin_deg common over
     } {
-        lassign [measure::worst min $margins($kind,$range) $labels($kind,$range)] value where
-        post::figure $name $value
-        post::note "$name: worst at $where"
+        post::worst min $name $margins($kind,$range) $labels($kind,$range) "$name: worst"
     }
 }

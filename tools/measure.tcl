@@ -507,18 +507,24 @@ proc measure::tian {freqs v1re v1im i1re i1im v2re v2im i2re i2im} {
     return $result
 }
 
-proc measure::phase_margin {freqs treal timag} {
+# a complex spectrum on positive, increasing frequencies, at least two points
+proc measure::Spectrum {freqs realName real imaginaryName imaginary} {
     set freqs [Numbers freqs $freqs 2]
-    set treal [Numbers treal $treal 2]
-    set timag [Numbers timag $timag 2]
-    SameLength freqs $freqs treal $treal
-    SameLength freqs $freqs timag $timag
+    set real [Numbers $realName $real 2]
+    set imaginary [Numbers $imaginaryName $imaginary 2]
+    SameLength freqs $freqs $realName $real
+    SameLength freqs $freqs $imaginaryName $imaginary
     if {[Direction freqs $freqs] < 0} {
         Fail "freqs must increase"
     }
     if {[lindex $freqs 0] <= 0} {
         Fail "freqs must be positive, first is [lindex $freqs 0]"
     }
+    return [list $freqs $real $imaginary]
+}
+
+proc measure::phase_margin {freqs treal timag} {
+    lassign [Spectrum $freqs treal $treal timag $timag] freqs treal timag
 
     # magnitude and phase unwrapped from the lowest frequency
     set pi [expr {acos(-1.0)}]
@@ -581,17 +587,7 @@ proc measure::phase_margin {freqs treal timag} {
 # peaking of a transfer function
 
 proc measure::peaking_db {freqs re im} {
-    set freqs [Numbers freqs $freqs 2]
-    set re [Numbers re $re 2]
-    set im [Numbers im $im 2]
-    SameLength freqs $freqs re $re
-    SameLength freqs $freqs im $im
-    if {[Direction freqs $freqs] < 0} {
-        Fail "freqs must increase"
-    }
-    if {[lindex $freqs 0] <= 0} {
-        Fail "freqs must be positive, first is [lindex $freqs 0]"
-    }
+    lassign [Spectrum $freqs re $re im $im] freqs re im
 
     set low [expr {hypot([lindex $re 0], [lindex $im 0])}]
     if {$low == 0} {

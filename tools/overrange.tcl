@@ -22,7 +22,5 @@ post::run {
             lappend labels "pixel $pixel, $frame frame"
         }
     }
-    lassign [measure::worst max $errors $labels] value where
-    post::figure neighbour_pct $value
-    post::note "largest neighbour error at $where"
+    post::worst max neighbour_pct $errors $labels "largest neighbour error"
 }

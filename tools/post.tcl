@@ -34,6 +34,13 @@ proc post::note {text} {
     puts "# $text"
 }
 
+# the worst of labelled values as a figure, with a note of where it lies
+proc post::worst {kind name values labels what} {
+    lassign [measure::worst $kind $values $labels] value where
+    figure $name $value
+    note "$what at $where"
+}
+
 # a failed measurement exits non-zero, so that signoff voids the run
 proc post::run {script} {
     if {[catch {uplevel #0 $script} message]} {

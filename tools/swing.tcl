@@ -41,18 +41,9 @@ post::run {
         }
     }
 
-    lassign [measure::worst min $swings $labels] value where
-    post::figure linear_swing_v $value
-    post::note "smallest linear swing at $where"
-    lassign [measure::worst max $inls $labels] value where
-    post::figure inl_pct $value
-    post::note "largest INL over the first 0.8 V at $where"
-
-    lassign [measure::worst max $late $places] value where
-    post::figure settle_mv $value
-    post::note "largest move from 500 to 550 ns at $where"
-    lassign [measure::worst max $early $places] value where
-    post::figure settle_early_mv $value
-    post::note "largest move from 450 to 500 ns at $where"
+    post::worst min linear_swing_v $swings $labels "smallest linear swing"
+    post::worst max inl_pct $inls $labels "largest INL over the first 0.8 V"
+    post::worst max settle_mv $late $places "largest move from 500 to 550 ns"
+    post::worst max settle_early_mv $early $places "largest move from 450 to 500 ns"
     post::figure settle_both_mv [expr {max([tcl::mathfunc::max {*}$late], [tcl::mathfunc::max {*}$early])}]
 }
