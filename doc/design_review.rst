@@ -30,7 +30,7 @@ lists.
      - Blocks input_noise
      - Budget rewritten with the shunt term. MP in weak inversion, the shared
        half at three times the branch current, shunt noiseless in ``.noise``.
-       The power row is kept and the noise row has its recorded attempts.
+       The power row is kept and the noise row has three recorded attempts.
      - ``noise`` bench, which prints the amplifier, reset and read parts
      - Open, 1288 e
    * - DR2

@@ -129,3 +129,17 @@ within 0.4 mV at four corners, but the common-mode loop fell to 44 degrees at
 tt and 40 degrees at fs_cold, and the operating point did not converge at
 ss_cold. With two devices in series and the Miller capacitor doubled again the
 amplifier part was 955 e. Not adopted.
+
+Attempt 3. The tail raised from 44 to 50 fingers of the reference (about
+1000 nA), which spends most of the power left under the limit: 1264 e
+(amplifier 1165 e, read 399 e) at 0.283 uW a pixel, against 1288 e at
+0.257 uW. Not adopted, because a 2 % gain does not justify taking the power
+within 6 % of its limit.
+
+The amplifier part falls only as the square root of the branch current, and
+it is about 2.9 times the whole 400 e limit at this power. With the read part
+at about 400 e as well, the limit would need the read path quieter and the
+amplifier part under about 250 e, which is some twenty times the branch
+current at this circuit's noise per current. The noise row is therefore out
+of reach at 0.3 uW with these devices, and it stays listed with its best
+figure, 1264 e at 0.283 uW (attempt 3) or 1288 e as built.
