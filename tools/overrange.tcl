@@ -2,8 +2,7 @@ source [file join [file dirname [info script]] post.tcl]
 
 post::run {
     set table [post::table overrange.txt]
-    if {[post::pixels $table pixel] ne {0 1 2 3 4 5 6 7}
-            && [lmap pixel [post::pixels $table pixel] {expr {int($pixel)}}] ne {0 1 2 3 4 5 6 7}} {
+    if {[lmap pixel [post::pixels $table pixel] {expr {int($pixel)}}] ne {0 1 2 3 4 5 6 7}} {
         error "overrange: the rows are not pixels 0 to 7 in order"
     }
     set normal [post::pixels $table normal]
