@@ -100,46 +100,8 @@ follower's channel charge on ``int`` while the pixel is not selected.
 Noise
 -----
 
-The noise row is held at 400 e. Each attempt gives what changed and the
-figure of ``signoff sim signoff/row.toml noise --corner tt``.
-
-Attempt 1. The first cut as described above, at 0.26 uW a pixel: 1238 e
-(amplifier 1191 e, reset 286 e, read 177 e, the read taken then as
-n kT/2C of the column with n = 1.5). A breakdown of the ``.noise``
-run by device, weighted by the 80 us window, gives MN 850 e (thermal 571 e,
-flicker 630 e), MP 475 e, the shared MNS, MD and MPS 401 e, 279 e and 272 e,
-and the injection device 343 e. MN has 1.85 uS against 1.44 uS for MP at
-80 nA, and the kit's nfet makes about three times the thermal noise of its
-pfet for the same transconductance. Its pfet has a weak-inversion slope factor
-near 2.1, which lowers the transconductance of MP. The plan's estimate of
-520 e therefore does not hold. A mirror device of 1 um by 20 um, nearer strong
-inversion, cut its transconductance to 1.13 uS but lifted the mirror gate to
-0.65 V, moved the detector offset to 4.6 mV at fs_cold, and left the amplifier
-noise at 1197 e because its flicker noise rose.
-
-The read part is now taken from ``.noise`` of a selected read path with the
-column bleed in it, integrated from 100 kHz. The bleed adds its own 2qI, so
-the read part rose to 396 e and the same circuit gives 1288 e.
-
-Attempt 2. Each mirror unit (MN, and the three reference units) made of three
-nfet_01v8 of 0.42 um by 20 um in series, nearer strong inversion, with the
-mirror a plain diode whose gate then sits near the pixels' ``out``, so no
-level shift is needed: 943 e (amplifier 807 e, read 396 e). The offset stayed
-within 0.4 mV at four corners, but the common-mode loop fell to 44 degrees at
-tt and 40 degrees at fs_cold, and the operating point did not converge at
-ss_cold. With two devices in series and the Miller capacitor doubled again the
-amplifier part was 955 e. Not adopted.
-
-Attempt 3. The tail raised from 44 to 50 fingers of the reference (about
-1000 nA), which spends most of the power left under the limit: 1264 e
-(amplifier 1165 e, read 399 e) at 0.283 uW a pixel, against 1288 e at
-0.257 uW. Not adopted, because a 2 % gain does not justify taking the power
-within 6 % of its limit.
-
-The amplifier part falls only as the square root of the branch current, and
-it is about 2.9 times the whole 400 e limit at this power. With the read part
-at about 400 e as well, the limit would need the read path quieter and the
-amplifier part under about 250 e, which is some twenty times the branch
-current at this circuit's noise per current. The noise row is therefore out
-of reach at 0.3 uW with these devices, and it stays listed with its best
-figure, 1264 e at 0.283 uW (attempt 3) or 1288 e as built.
+The noise row is held at 400 e and is out of reach at the power limit. Its
+three attempts and the analysis are kept as records of their own ("Input
+noise, attempt 1" to "attempt 3"), each with what changed, the figure and the
+command that made it. The best figure is 1264 e at 0.283 uW (attempt 3), and
+the row as built gives 1288 e at 0.257 uW.
