@@ -2,7 +2,7 @@ standard frame of the row, pixels at k x 0.625 nA
 .include ../cells/sbdi_row.spice
 .include detectors.inc
 .include standard_frame.inc
-.param vdet_bias=0.42
+.param vdet_bias=0.42 frame_start=0
 
 Vdd vdd 0 {vdd}
 Vdetsrc vdet_src 0 {vdet_bias}

@@ -2,7 +2,7 @@ over-range recovery: pixel 0 at four times full scale in the second of three fra
 .include ../cells/sbdi_row.spice
 .include detectors.inc
 .include standard_frame.inc
-.param vdet_bias=0.42 photocurrent=2.5n
+.param vdet_bias=0.42 photocurrent=2.5n frame_start=0
 
 Vdd vdd 0 {vdd}
 Vdetsrc vdet_src 0 {vdet_bias}

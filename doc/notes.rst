@@ -105,3 +105,69 @@ three attempts and the analysis are kept as records of their own ("Input
 noise, attempt 1" to "attempt 3"), each with what changed, the figure and the
 command that made it. The best figure is 1264 e at 0.283 uW (attempt 3), and
 the row as built gives 1288 e at 0.257 uW.
+
+Start-up after the supply ramp
+------------------------------
+
+With the supply ramped from 0 to 1.8 V in 10 us, the bias current already
+sunk, ``rst_b`` held low until 10 us after the ramp and ``vdet`` at 0.42 V,
+the first frame loses most of its signal (``startup`` bench at tt): 15.7 % of
+full scale at 0.625 nA and 26.8 % at 5 nA. During the ramp the tail comes up
+before the mirror, ``out`` rises towards the tail, and the injection device
+lifts ``det`` to about 0.6 V. The loop then holds ``out`` low until the
+photocurrent has taken that charge and the Miller capacitor's share of the
+0.8 V that ``out`` must climb (0.27 pF times 0.8 V, about 0.2 pC) off ``det``,
+because the NMOS injection device cannot sink.
+
+Two properties of the row set how far any remedy can go. First, the level of
+``out`` settles with a time constant of Cm n Vt over the photocurrent, about
+16 us at 0.625 nA, so a remedy must leave ``out`` within about 15 mV of its
+level at the reset-level read, or the charge Cm times the error reaches 1 % of
+full scale. Second, the bleed line takes tens of microseconds to settle after
+power-up (7 pF of decoupling on a 20 nA diode); at the first reset-level read
+it sits 26 mV above its settled value, which alone costs about 3 % of full
+scale at 5 nA. Each attempt below was run on the ``startup`` deck at tt, with
+the changed cells in a copy.
+
+Attempt 1. A sink from ``det`` to vss during reset: an NMOS gated by a new
+``rst`` line from ``row_clock`` in series with an NMOS on the ``mirror`` line
+(1 um by 1 um). The loops come into regulation during reset, but every normal
+frame is disturbed as well, because at each release ``out`` must fall by
+n Vt ln(1 + Isink / Iph). The first frame came within 3.4 % (0.625 nA) and
+2.7 % (5 nA) of the third, and the settled signal at 0.625 nA moved from
+97.1 mV to 130.3 mV (4.2 % of full scale). The smallest sink tried
+(0.42 um by 8 um) still moved the settled signal by 1.5 % and left the first
+frame 17 % short. Not adopted.
+
+Attempt 2. ``out`` held at the drain node x of the shared half during reset
+(an NMOS switch of 0.42 um by 0.15 um gated by ``rst``, x distributed as a
+new line), since x sits at the level of ``out`` for 2.5 nA. The first frame
+stayed 8.2 % (0.625 nA) and 5.5 % (5 nA) short, because ``det`` is still
+lifted during the ramp and relaxes only through the shunt, and the settled
+signals moved by 0.5 % and 1.6 % of full scale, because x is not the level
+of a pixel at another current. Not adopted.
+
+Attempt 3. The Miller capacitor's ``det`` plate switched to the ``vdet`` line
+during reset, by two NMOS switches gated by ``rst_b`` and ``rst``, so that
+``out`` can reach its level without drawing charge from ``det``. The settled
+signals moved by under 0.4 %, and the first frame at 5 nA came within 1.8 %,
+but at 0.625 nA the frame still lost 16.2 % of full scale, because ``det``
+was lifted during the ramp and its charge leaves only through the shunt and
+the photocurrent, which hold ``out`` low past the release. Not adopted.
+
+A diagnostic run with the sink of attempt 1 enabled by an ideal pulse that
+ends 2 us before the release, so that normal frames see no sink, brought the
+first frame at 0.625 nA within 0.7 % but left 3.4 % at 5 nA, which is the
+bleed line above. A remedy therefore needs a power-up-only path that takes
+the charge off ``det`` and ends microseconds before the release, together
+with a faster start of the bleed bias. The start-up rows stay open with the
+figures of the design as built. When the bias current is ramped with the
+supply instead, the bias diode takes about 35 us after the ramp to pull the
+gate of the tail source down against its 3 pF, and the first frame is lost
+entirely (70 % of full scale at 5 nA).
+
+A downward step of ``vdet`` by 50 mV, with the detector common following it,
+is benign. The frame that starts 68 us after the step agrees within 0.02 mV
+with a row held at 0.37 V throughout, at 0.625 and 5 nA, because ``det``,
+``out`` and the tail all move by the step and the charge of the Miller
+capacitor does not change.

@@ -306,6 +306,41 @@ test overrange-2.3 {last line cut short} -body {
     fails [post overrange overrange/garbled] {*overrange.txt line 9: 2 fields, the header has 4*}
 } -result ok
 
+# startup
+
+# Third frames at 95 % of the integrated charge, first frames 0.1 mV off
+# except where the case names a larger error.
+
+test startup-1.1 {worst low pixel 0, worst high pixel 3} -body {
+    set run [post startup startup/first]
+    list [dict get $run code] [names $run] \
+            [figure $run low_error_pct [expr {100 * 0.02 / 0.8}]] \
+            [figure $run high_error_pct [expr {100 * 0.004 / 0.8}]] [dict get $run notes]
+} -result {0 {low_error_pct high_error_pct} ok ok {{worst first-frame error at 0.625 nA at pixel 0} {worst first-frame error at 5.0 nA at pixel 3}}}
+
+test startup-1.2 {worst low pixel 6, worst high pixel 7} -body {
+    set run [post startup startup/last]
+    list [dict get $run code] \
+            [figure $run low_error_pct [expr {100 * 0.016 / 0.8}]] \
+            [figure $run high_error_pct [expr {100 * 0.012 / 0.8}]] [dict get $run notes]
+} -result {0 ok ok {{worst first-frame error at 0.625 nA at pixel 6} {worst first-frame error at 5.0 nA at pixel 7}}}
+
+test startup-2.1 {missing file} -body {
+    fails [post startup startup] {*no such file:*startup.txt*}
+} -result ok
+
+test startup-2.2 {missing third frame} -body {
+    fails [post startup startup/missing_column] {*no column "third_frame"*}
+} -result ok
+
+test startup-2.3 {word in a line} -body {
+    fails [post startup startup/garbled] {*startup.txt line 5: not a number: "overflow"*}
+} -result ok
+
+test startup-2.4 {no pixel at the low current} -body {
+    fails [post startup startup/high_only] {*no pixel at 0.625 nA*}
+} -result ok
+
 # loop
 
 # Each pair of runs holds T = 100 / ((1 + j f/1 kHz) (1 + j f/fp)), 10
@@ -363,10 +398,10 @@ test loop-2.3 {word in a line} -body {
 
 test posts-2.1 {no SIGNOFF_DIR} -body {
     set results {}
-    foreach bench {efficiency spread swing noise frame loop overrange} {
+    foreach bench {efficiency spread swing noise frame loop overrange startup} {
         lappend results [fails [post $bench {} 27] {*SIGNOFF_DIR is not set*}]
     }
     return $results
-} -result {ok ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok ok}
 
 cleanupTests

@@ -333,6 +333,39 @@ write_case [file join $folder missing_column] [drop_column $tables overrange.txt
 write_case [file join $folder garbled] $tables
 garble [file join $folder garbled] overrange.txt 8 " 7.0000000000e+00  3.7965000000e-01 "
 
+# startup
+
+# The design maps "pixel" to the first frame's error against the third in V.
+# Even pixels sit at 0.625 nA and odd ones at 5 nA, as in the bench.
+proc startup_tables {design} {
+    set rows {}
+    for {set pixel 0} {$pixel < 8} {incr pixel} {
+        set current [expr {$pixel % 2 ? 5e-9 : 0.625e-9}]
+        set third [expr {$current * 80e-6 / 0.5e-12 * 0.95}]
+        set error 0.0001
+        if {[dict exists $design $pixel]} {
+            set error [dict get $design $pixel]
+        }
+        lappend rows [list $pixel $current [expr {$third + $error}] $third]
+    }
+    return [dict create startup.txt [list {pixel photocurrent first_frame third_frame} $rows]]
+}
+
+set folder [file join $root startup]
+file delete -force $folder
+write_case [file join $folder first] [startup_tables {0 -0.02 3 0.004 6 -0.003 5 0.001}]
+set tables [startup_tables {6 0.016 0 -0.002 1 -0.0005 7 -0.012}]
+write_case [file join $folder last] $tables
+write_case [file join $folder missing_column] [drop_column $tables startup.txt third_frame]
+write_case [file join $folder garbled] $tables
+garble [file join $folder garbled] startup.txt 4 " 3.0000000000e+00  5.0000000000e-09  overflow  7.6000000000e-01 "
+set high_only {}
+foreach row [lindex [dict get $tables startup.txt] 1] {
+    lset row 1 5e-9
+    lappend high_only $row
+}
+write_case [file join $folder high_only] [dict create startup.txt [list {pixel photocurrent first_frame third_frame} $high_only]]
+
 # loop
 
 proc cmul {a b} {

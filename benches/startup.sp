@@ -1,0 +1,67 @@
+first frames after power-up, pixels at 0.625 and 5 nA
+.include ../cells/sbdi_row.spice
+.include detectors.inc
+.include standard_frame.inc
+.param vdet_bias=0.42 frame_start=18u ramp=10u
+
+* supply ramped with the bias current already sunk, reset held 10 us past the ramp
+Vdd vdd 0 PWL(0 0 {ramp} {vdd})
+Vdetsrc vdet_src 0 {vdet_bias}
+Rdet vdet_src vdet 500
+Vcom com 0 {vdet_bias}
+Ibias ibias 0 20n
+
+Xrow vdd 0 ibias vdet det0 det1 det2 det3 det4 det5 det6 det7
++ col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst sbdi_row
+Xd0 det0 com detector iph=0.625n
+Xd1 det1 com detector iph=5n
+Xd2 det2 com detector iph=0.625n
+Xd3 det3 com detector iph=5n
+Xd4 det4 com detector iph=0.625n
+Xd5 det5 com detector iph=5n
+Xd6 det6 com detector iph=0.625n
+Xd7 det7 com detector iph=5n
+Ccol0 col0 0 1p
+Ccol1 col1 0 1p
+Ccol2 col2 0 1p
+Ccol3 col3 0 1p
+Ccol4 col4 0 1p
+Ccol5 col5 0 1p
+Ccol6 col6 0 1p
+Ccol7 col7 0 1p
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+echo "op_tail = $&v(xrow.tail1)"
+echo "op_mirror = $&v(xrow.mirror1)"
+echo "op_out = $&v(xrow.xpix0.out)"
+echo "op_det = $&v(det0)"
+
+tran 20n 300.2u
+let first = vector(8)
+let third = vector(8)
+let n = 0
+while n < 8
+  let reset_at = 21u
+  let signal_at = 100u
+  meas tran reset_level find v(col{$&n}) at=$&reset_at
+  meas tran signal_level find v(col{$&n}) at=$&signal_at
+  let first[n] = reset_level - signal_level
+  let reset_at = 221u
+  let signal_at = 300u
+  meas tran reset_level find v(col{$&n}) at=$&reset_at
+  meas tran signal_level find v(col{$&n}) at=$&signal_at
+  let third[n] = reset_level - signal_level
+  let n = n + 1
+end
+setplot new
+let pixel = vector(8)
+let photocurrent = vector(8)
+compose photocurrent values 0.625e-9 5e-9 0.625e-9 5e-9 0.625e-9 5e-9 0.625e-9 5e-9
+let first_frame = tran1.first
+let third_frame = tran1.third
+wrdata startup.txt photocurrent first_frame third_frame
+.endc
+.end
