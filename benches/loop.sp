@@ -4,6 +4,7 @@ injection loop gain by Tian's method, one pixel and all eight together
 .include ../cells/sbdi_frontend.spice
 .include ../cells/column_discharge.spice
 .include ../cells/row_clock.spice
+.include ../cells/global_line.spice
 .include detectors.inc
 .param vdet_bias=0.42 hold_level=1.2
 
@@ -94,70 +95,10 @@ Vprobe7 gate7 out7 dc 0 ac 0
 Iprobe7 0 gate7 dc 0 ac 0
 
 * estimated loads of the global lines
-Rtail0 tail0 tail1 7.5
-Ctail0 tail1 0 3.75f
-Rtail1 tail1 tail2 7.5
-Ctail1 tail2 0 3.75f
-Rtail2 tail2 tail3 7.5
-Ctail2 tail3 0 3.75f
-Rtail3 tail3 tail4 7.5
-Ctail3 tail4 0 3.75f
-Rtail4 tail4 tail5 7.5
-Ctail4 tail5 0 3.75f
-Rtail5 tail5 tail6 7.5
-Ctail5 tail6 0 3.75f
-Rtail6 tail6 tail7 7.5
-Ctail6 tail7 0 3.75f
-Rtail7 tail7 tail8 7.5
-Ctail7 tail8 0 3.75f
-Rmirror0 mirror0 mirror1 7.5
-Cmirror0 mirror1 0 3.75f
-Rmirror1 mirror1 mirror2 7.5
-Cmirror1 mirror2 0 3.75f
-Rmirror2 mirror2 mirror3 7.5
-Cmirror2 mirror3 0 3.75f
-Rmirror3 mirror3 mirror4 7.5
-Cmirror3 mirror4 0 3.75f
-Rmirror4 mirror4 mirror5 7.5
-Cmirror4 mirror5 0 3.75f
-Rmirror5 mirror5 mirror6 7.5
-Cmirror5 mirror6 0 3.75f
-Rmirror6 mirror6 mirror7 7.5
-Cmirror6 mirror7 0 3.75f
-Rmirror7 mirror7 mirror8 7.5
-Cmirror7 mirror8 0 3.75f
-Rsel_b0 sel_b0 sel_b1 7.5
-Csel_b0 sel_b1 0 3.75f
-Rsel_b1 sel_b1 sel_b2 7.5
-Csel_b1 sel_b2 0 3.75f
-Rsel_b2 sel_b2 sel_b3 7.5
-Csel_b2 sel_b3 0 3.75f
-Rsel_b3 sel_b3 sel_b4 7.5
-Csel_b3 sel_b4 0 3.75f
-Rsel_b4 sel_b4 sel_b5 7.5
-Csel_b4 sel_b5 0 3.75f
-Rsel_b5 sel_b5 sel_b6 7.5
-Csel_b5 sel_b6 0 3.75f
-Rsel_b6 sel_b6 sel_b7 7.5
-Csel_b6 sel_b7 0 3.75f
-Rsel_b7 sel_b7 sel_b8 7.5
-Csel_b7 sel_b8 0 3.75f
-Rbleed0 bleed0 bleed1 7.5
-Cbleed0 bleed1 0 3.75f
-Rbleed1 bleed1 bleed2 7.5
-Cbleed1 bleed2 0 3.75f
-Rbleed2 bleed2 bleed3 7.5
-Cbleed2 bleed3 0 3.75f
-Rbleed3 bleed3 bleed4 7.5
-Cbleed3 bleed4 0 3.75f
-Rbleed4 bleed4 bleed5 7.5
-Cbleed4 bleed5 0 3.75f
-Rbleed5 bleed5 bleed6 7.5
-Cbleed5 bleed6 0 3.75f
-Rbleed6 bleed6 bleed7 7.5
-Cbleed6 bleed7 0 3.75f
-Rbleed7 bleed7 bleed8 7.5
-Cbleed7 bleed8 0 3.75f
+Xtail_line tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 0 global_line
+Xmirror_line mirror0 mirror1 mirror2 mirror3 mirror4 mirror5 mirror6 mirror7 mirror8 0 global_line
+Xsel_b_line sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 0 global_line
+Xbleed_line bleed0 bleed1 bleed2 bleed3 bleed4 bleed5 bleed6 bleed7 bleed8 0 global_line
 
 * photocurrent in nA
 Vlight light 0 1

@@ -1,6 +1,7 @@
 loop around the shared mirror, eight pixel halves with det and out held
 .include ../cells/sbdi_shared.spice
 .include ../cells/sbdi_half.spice
+.include ../cells/global_line.spice
 .param vdet_bias=0.42 out_level=0.88
 
 Vdd vdd 0 {vdd}
@@ -37,38 +38,8 @@ Vdet7 det7 vdet 0
 Vout7 out7 0 {out_level}
 
 * estimated loads of the global lines
-Rtail0 tail0 tail1 7.5
-Ctail0 tail1 0 3.75f
-Rtail1 tail1 tail2 7.5
-Ctail1 tail2 0 3.75f
-Rtail2 tail2 tail3 7.5
-Ctail2 tail3 0 3.75f
-Rtail3 tail3 tail4 7.5
-Ctail3 tail4 0 3.75f
-Rtail4 tail4 tail5 7.5
-Ctail4 tail5 0 3.75f
-Rtail5 tail5 tail6 7.5
-Ctail5 tail6 0 3.75f
-Rtail6 tail6 tail7 7.5
-Ctail6 tail7 0 3.75f
-Rtail7 tail7 tail8 7.5
-Ctail7 tail8 0 3.75f
-Rmirror0 mirror0 mirror1 7.5
-Cmirror0 mirror1 0 3.75f
-Rmirror1 mirror1 mirror2 7.5
-Cmirror1 mirror2 0 3.75f
-Rmirror2 mirror2 mirror3 7.5
-Cmirror2 mirror3 0 3.75f
-Rmirror3 mirror3 mirror4 7.5
-Cmirror3 mirror4 0 3.75f
-Rmirror4 mirror4 mirror5 7.5
-Cmirror4 mirror5 0 3.75f
-Rmirror5 mirror5 mirror6 7.5
-Cmirror5 mirror6 0 3.75f
-Rmirror6 mirror6 mirror7 7.5
-Cmirror6 mirror7 0 3.75f
-Rmirror7 mirror7 mirror8 7.5
-Cmirror7 mirror8 0 3.75f
+Xtail_line tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 0 global_line
+Xmirror_line mirror0 mirror1 mirror2 mirror3 mirror4 mirror5 mirror6 mirror7 mirror8 0 global_line
 
 * current probe into the drain node of the shared half
 Ixprobe 0 xshared.x dc 0 ac 1
