@@ -31,65 +31,9 @@ Ccol7 col7 0 1p
 * reset, then a read every 4 us: discharge 0.2 us, release, select 0.6 us
 Vrst rst_src 0 PWL(0 0 2u 0 2.005u {vdd})
 Rrst rst_src rst_b 500
-Vdyrst dyrst_src 0 PWL(0 0
-+ 2.290u 0 2.295u {vdd} 2.490u {vdd} 2.495u 0
-+ 6.290u 0 6.295u {vdd} 6.490u {vdd} 6.495u 0
-+ 10.290u 0 10.295u {vdd} 10.490u {vdd} 10.495u 0
-+ 14.290u 0 14.295u {vdd} 14.490u {vdd} 14.495u 0
-+ 18.290u 0 18.295u {vdd} 18.490u {vdd} 18.495u 0
-+ 22.290u 0 22.295u {vdd} 22.490u {vdd} 22.495u 0
-+ 26.290u 0 26.295u {vdd} 26.490u {vdd} 26.495u 0
-+ 30.290u 0 30.295u {vdd} 30.490u {vdd} 30.495u 0
-+ 34.290u 0 34.295u {vdd} 34.490u {vdd} 34.495u 0
-+ 38.290u 0 38.295u {vdd} 38.490u {vdd} 38.495u 0
-+ 42.290u 0 42.295u {vdd} 42.490u {vdd} 42.495u 0
-+ 46.290u 0 46.295u {vdd} 46.490u {vdd} 46.495u 0
-+ 50.290u 0 50.295u {vdd} 50.490u {vdd} 50.495u 0
-+ 54.290u 0 54.295u {vdd} 54.490u {vdd} 54.495u 0
-+ 58.290u 0 58.295u {vdd} 58.490u {vdd} 58.495u 0
-+ 62.290u 0 62.295u {vdd} 62.490u {vdd} 62.495u 0
-+ 66.290u 0 66.295u {vdd} 66.490u {vdd} 66.495u 0
-+ 70.290u 0 70.295u {vdd} 70.490u {vdd} 70.495u 0
-+ 74.290u 0 74.295u {vdd} 74.490u {vdd} 74.495u 0
-+ 78.290u 0 78.295u {vdd} 78.490u {vdd} 78.495u 0
-+ 82.290u 0 82.295u {vdd} 82.490u {vdd} 82.495u 0
-+ 86.290u 0 86.295u {vdd} 86.490u {vdd} 86.495u 0
-+ 90.290u 0 90.295u {vdd} 90.490u {vdd} 90.495u 0
-+ 94.290u 0 94.295u {vdd} 94.490u {vdd} 94.495u 0
-+ 98.290u 0 98.295u {vdd} 98.490u {vdd} 98.495u 0
-+ 102.290u 0 102.295u {vdd} 102.490u {vdd} 102.495u 0
-+ 106.290u 0 106.295u {vdd} 106.490u {vdd} 106.495u 0
-+ 110.290u 0 110.295u {vdd} 110.490u {vdd} 110.495u 0)
+Vdyrst dyrst_src 0 PULSE(0 {vdd} 2.29u 5n 5n 195n 4u)
 Rdyrst dyrst_src dyrst 500
-Vsel sel_src 0 PWL(0 0
-+ 2.500u 0 2.505u {vdd} 3.100u {vdd} 3.105u 0
-+ 6.500u 0 6.505u {vdd} 7.100u {vdd} 7.105u 0
-+ 10.500u 0 10.505u {vdd} 11.100u {vdd} 11.105u 0
-+ 14.500u 0 14.505u {vdd} 15.100u {vdd} 15.105u 0
-+ 18.500u 0 18.505u {vdd} 19.100u {vdd} 19.105u 0
-+ 22.500u 0 22.505u {vdd} 23.100u {vdd} 23.105u 0
-+ 26.500u 0 26.505u {vdd} 27.100u {vdd} 27.105u 0
-+ 30.500u 0 30.505u {vdd} 31.100u {vdd} 31.105u 0
-+ 34.500u 0 34.505u {vdd} 35.100u {vdd} 35.105u 0
-+ 38.500u 0 38.505u {vdd} 39.100u {vdd} 39.105u 0
-+ 42.500u 0 42.505u {vdd} 43.100u {vdd} 43.105u 0
-+ 46.500u 0 46.505u {vdd} 47.100u {vdd} 47.105u 0
-+ 50.500u 0 50.505u {vdd} 51.100u {vdd} 51.105u 0
-+ 54.500u 0 54.505u {vdd} 55.100u {vdd} 55.105u 0
-+ 58.500u 0 58.505u {vdd} 59.100u {vdd} 59.105u 0
-+ 62.500u 0 62.505u {vdd} 63.100u {vdd} 63.105u 0
-+ 66.500u 0 66.505u {vdd} 67.100u {vdd} 67.105u 0
-+ 70.500u 0 70.505u {vdd} 71.100u {vdd} 71.105u 0
-+ 74.500u 0 74.505u {vdd} 75.100u {vdd} 75.105u 0
-+ 78.500u 0 78.505u {vdd} 79.100u {vdd} 79.105u 0
-+ 82.500u 0 82.505u {vdd} 83.100u {vdd} 83.105u 0
-+ 86.500u 0 86.505u {vdd} 87.100u {vdd} 87.105u 0
-+ 90.500u 0 90.505u {vdd} 91.100u {vdd} 91.105u 0
-+ 94.500u 0 94.505u {vdd} 95.100u {vdd} 95.105u 0
-+ 98.500u 0 98.505u {vdd} 99.100u {vdd} 99.105u 0
-+ 102.500u 0 102.505u {vdd} 103.100u {vdd} 103.105u 0
-+ 106.500u 0 106.505u {vdd} 107.100u {vdd} 107.105u 0
-+ 110.500u 0 110.505u {vdd} 111.100u {vdd} 111.105u 0)
+Vsel sel_src 0 PULSE(0 {vdd} 2.5u 5n 5n 595n 4u)
 Rsel sel_src sel 500
 
 .control

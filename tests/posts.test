@@ -10,7 +10,7 @@ set tools [file normalize [file join $here .. tools]]
 # Runs tools/<bench>.tcl as signoff does, on the case folder given relative
 # to tests/cases (none leaves SIGNOFF_DIR unset). The environment of the
 # test run is restored afterwards.
-proc post {bench folder {temperature {}}} {
+proc post {bench folder {temperature {}} args} {
     global env cases tools
     set saved [array get env SIGNOFF_*]
     array unset env SIGNOFF_*
@@ -22,7 +22,7 @@ proc post {bench folder {temperature {}}} {
     }
     set code 0
     try {
-        set output [exec [info nameofexecutable] [file join $tools $bench.tcl] 2>@1]
+        set output [exec [info nameofexecutable] [file join $tools $bench.tcl] {*}$args 2>@1]
     } trap CHILDSTATUS {output options} {
         set code [lindex [dict get $options -errorcode] 2]
     } finally {
@@ -168,6 +168,21 @@ test swing-1.2 {worst column and read last} -body {
             [figure $run settle_mv 1.1] [figure $run settle_early_mv 0.5] \
             [figure $run settle_both_mv 1.1] [dict get $run notes]
 } -result {0 ok ok ok ok ok {{smallest linear swing at column 4} {largest INL over the first 0.8 V at column 7} {largest move from 500 to 550 ns at column 7, read 11 at 0.990 V of swing} {largest move from 450 to 500 ns at column 7, read 11 at 0.990 V of swing}}}
+
+test swing-1.3 {two columns of the core} -body {
+    set run [post swing swing/core {} 2]
+    list [dict get $run code] \
+            [figure $run settle_mv 0.7] [figure $run settle_early_mv 1.3] \
+            [figure $run settle_both_mv 1.3] [lrange [dict get $run notes] 2 3]
+} -result {0 ok ok ok {{largest move from 500 to 550 ns at column 0, read 5 at 0.450 V of swing} {largest move from 450 to 500 ns at column 1, read 2 at 0.180 V of swing}}}
+
+test swing-1.4 {two columns read as eight} -body {
+    fails [post swing swing/core] {*no column "col2_450"*}
+} -result ok
+
+test swing-2.4 {column count not a number} -body {
+    fails [post swing swing/core {} two] {*column count must be a positive whole number, got "two"*}
+} -result ok
 
 test swing-2.1 {missing file} -body {
     fails [post swing swing] {*no such file:*swing.txt*}

@@ -1,6 +1,15 @@
 source [file join [file dirname [info script]] post.tcl]
 
+# the row's benches read eight columns, the core's two
+set columns 8
+if {$argc > 0} {
+    set columns [lindex $argv 0]
+}
+
 post::run {
+    if {![string is integer -strict $columns] || $columns < 1} {
+        error "swing: the column count must be a positive whole number, got \"$columns\""
+    }
     set table [post::table swing.txt]
     set instants [measure::column $table release]
 
@@ -10,7 +19,7 @@ post::run {
     set early {}
     set labels {}
     set places {}
-    foreach column {0 1 2 3 4 5 6 7} {
+    for {set column 0} {$column < $columns} {incr column} {
         set before [measure::column $table col${column}_450]
         set sample [measure::column $table col${column}_500]
         set after [measure::column $table col${column}_550]

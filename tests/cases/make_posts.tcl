@@ -197,15 +197,15 @@ garble [file join $folder garbled] spread.txt 4 \
 # lift of reads 10 and 11 (compression), and "column read" to the moves
 # from 500 to 450 ns (early) and to 550 ns (late) in V. Moves default to
 # 0.2 and -0.1 mV.
-proc swing_tables {design} {
+proc swing_tables {design {count 8}} {
     set names {release}
-    foreach column {0 1 2 3 4 5 6 7} {
+    for {set column 0} {$column < $count} {incr column} {
         lappend names col${column}_450 col${column}_500 col${column}_550
     }
     set rows {}
     for {set read 0} {$read < 12} {incr read} {
         set values [list [expr {2.5e-6 + 4e-6 * $read}]]
-        foreach column {0 1 2 3 4 5 6 7} {
+        for {set column 0} {$column < $count} {incr column} {
             set sample [expr {1.21 - 0.09 * $read}]
             if {[dict exists $design bow $column] && $read <= 8} {
                 set sample [expr {$sample + [dict get $design bow $column] * $read * (8 - $read) / 16.0}]
@@ -246,6 +246,10 @@ write_case [file join $folder last] $tables
 write_case [file join $folder missing_column] [drop_column $tables swing.txt col7_550]
 write_case [file join $folder garbled] $tables
 garble [file join $folder garbled] swing.txt 12 "Error: no such vector col3_500"
+write_case [file join $folder core] [swing_tables {
+    late {{0 5} 0.0007}
+    early {{1 2} -0.0013}
+} 2]
 
 # noise
 
