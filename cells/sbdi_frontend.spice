@@ -20,8 +20,4 @@ XMF vdd int fs fs sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.5
 * low-threshold pair: with the standard pair the gate opens neither device near 0.8 to 1 V at 1.62 V and 0 C
 XMSN fs sel col vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSP fs sel_b col vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* estimated wire loads
-Cint int vss 2f
-Cfs fs vss 2f
 .ends sbdi_frontend

@@ -8,7 +8,4 @@ XMN out mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 
 
 * miller capacitor, about 0.22 pF: pmos in accumulation, its well at det
 XMC det out det det sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-
-* estimated wire load
-Cout out vss 2f
 .ends sbdi_half

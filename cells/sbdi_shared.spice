@@ -27,8 +27,4 @@ XMBD bleed bleed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 
 * alone would let that kick ride on the column samples for tens of microseconds
 XMCB1 vdd bleed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMCB2 vdd bleed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
-
-* estimated wire loads
-Cx x vss 2f
-Cbias ibias vss 2f
 .ends sbdi_shared
