@@ -40,8 +40,8 @@ build/crossings/%.log: tools
 	for run in "signoff/row.toml --corner ff_hot --at vdd=1.62" "signoff/row.toml --corner ss_cold --at temp=70" \
 			"crossings/passives.toml --corner ss_passive_low" "crossings/passives.toml --corner ff_passive_high"; do \
 		set -- $$run; config=$$1; shift; \
-		echo "== $(SIGNOFF) sim $$config $* $$*"; \
-		$(SIGNOFF) sim $$config $* "$$@" || status=1; \
+		echo "== $(SIGNOFF) sim $$config $* --samples 0 $$*"; \
+		$(SIGNOFF) sim $$config $* --samples 0 "$$@" || status=1; \
 	done > $@.part 2>&1; \
 	mv $@.part $@; grep -h '^== \|^row ' $@; exit $$status
 

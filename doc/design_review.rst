@@ -9,9 +9,12 @@ first cut made to the plan (the diode level shift, the Miller capacitor, the
 anti-blooming clamp, the column bleed and its bias line, and the
 low-threshold select) were then reviewed in the same way, by a reviewer who
 saw the specification, the plan and a description of the changes but not the
-netlists. That review gave C1 to C4. The state column gives the result of the
-``signoff run signoff/row.toml`` on the schematic whose figures the README
-lists.
+netlists. That review gave C1 to C4. The first landing was then read as a
+designer reads a design at review, with decks that the project does not hold,
+which gave LR1 to LR4, and the texts of the next pieces of work were read
+against the tools, which gave IR2. The state column gives the result of the
+``signoff run signoff/row.toml`` and ``signoff run signoff/core.toml`` whose
+figures the README lists, with the row's leaves extracted from their layout.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +35,7 @@ lists.
        half at three times the branch current, shunt noiseless in ``.noise``.
        The power row is kept and the noise row has three recorded attempts.
      - ``noise`` bench, which prints the amplifier, reset and read parts
-     - Open, 1288 e
+     - Open, out of reach, 1299 e (amplifier 1194 e, read 419 e)
    * - DR2
      - A plain diode for the shared mirror sits far below the pixels' ``out``,
        so MN and MP see other drain voltages than MNS and MPS and every
@@ -43,7 +46,7 @@ lists.
        pixels' ``out``, and two of the three reference mirror fingers sit at x.
      - ``efficiency`` bench prints the largest offset, ``spread`` bench the
        row's mean offset
-     - Closed, offset within 0.92 mV at 2.5 nA
+     - Closed, offset within 0.52 mV at 2.5 nA
    * - DR3
      - The skewed corner ran the wrong skew: Vsd(MP) is worst at ``fs``,
        where a design sized at ``sf`` puts MP in triode.
@@ -68,7 +71,7 @@ lists.
      - Miller capacitor of about 0.22 pF from ``out`` to ``det`` in
        ``sbdi_half`` (pmos in accumulation). Twelve currents from 0.5 to 10 nA.
      - ``loop`` bench prints the worst margin, its current and crossover
-     - Closed, 62.9 degrees at worst
+     - Closed, 63.7 degrees at worst
    * - DR6
      - With no static load the follower ends in weak inversion and the column
        rises as n Vt ln t, a floor near the 5 mV limit.
@@ -79,7 +82,7 @@ lists.
        in ``sbdi_shared`` and is decoupled there.
      - ``swing`` bench reports ``settle_mv`` with the read and swing of the
        worst case
-     - Closed, 0.9 mV at worst
+     - Closed, 0.36 mV at worst
    * - DR7
      - A pixel far over range loses much of its next frame, and the shared
        tail moves its neighbours. No row saw it.
@@ -88,13 +91,15 @@ lists.
        clamp (R3).
      - ``overrange`` bench, rows ``overrange_recovery`` and
        ``overrange_neighbours``
-     - Closed, 0.47 % and 0.11 % at worst
+     - Closed, 0.37 % and 0.09 % at worst
    * - DR8
-     - The drawn core has two pixels on a tail sized for nine branches.
+     - The drawn core has two pixels on a tail sized for the whole row.
      - Core bench measures the wrong thing
-     - The core bench scales ``ibias`` to three branches.
-     - Core bench, not built yet
-     - Open, listed in ``signoff/pending``
+     - The core bench scales ``ibias`` to the core's share of the tail
+       (IR2 corrects the share to five of eleven units).
+     - ``settling`` bench of ``signoff/core.toml``, which prints
+       ``branch_na``
+     - Closed, 81.4 nA a branch at tt
    * - DR9
      - No bench checked its operating point.
      - Bench could measure a false state
@@ -119,7 +124,7 @@ lists.
        Detector common kept at ``vdet``.
      - Own row ``injection_efficiency_mismatch``: the efficiency bench on 30
        fixed-seed mismatch samples, every one held to 0.95
-     - Closed, 0.989 at worst
+     - Closed, 0.988 at worst
    * - R2
      - A follower level shift closes a slow loop around the shared mirror,
        and all eight pixels moving together close a loop through it that a
@@ -130,7 +135,7 @@ lists.
        needed the Miller capacitor doubled (26 degrees before).
      - Own rows ``common_mode_stability`` (all eight loops broken together,
        Tian's method) and ``shared_mirror_damping`` (``mirror`` bench)
-     - Closed, 53.5 degrees and 0 dB at worst
+     - Closed, 55.5 degrees and 0 dB at worst
    * - R3
      - After over range nothing pulls ``det`` down, so the pixel loses about
        7 % of full scale in its next frame.
@@ -148,14 +153,14 @@ lists.
      - Could pass a design that misses the requirement
      - The swing bench also samples 450 ns after release.
      - Own row ``column_settling_both``, the larger of the two moves
-     - Closed, 1.3 mV at worst
+     - Closed, 0.69 mV at worst
    * - C1
      - The column bleed adds its own 2qI to the column, so the read term is
        n kT/C rather than n kT/2C, about 420 e where the noise bench assumed
        177 e.
      - Raises input_noise
      - The noise bench now takes the read term from ``.noise`` of a selected
-       read path with the bleed in it, integrated from 100 kHz (396 e at tt).
+       read path with the bleed in it, integrated from 100 kHz (419 e at tt).
        A bleed of lower transconductance would cost column swing at the
        bottom and was not tried.
      - ``noise`` bench, ``read_e``
@@ -168,7 +173,7 @@ lists.
        Miller capacitor meets it but breaks the over-range recovery, so the
        row stays open.
      - Own row ``overrange_common_mode_stability``
-     - Open, 24 degrees at 20 nA (fs_cold)
+     - Open, 28.5 degrees at fs_cold
    * - C3
      - The level shift tracks process but not ``vdet``, so the offset leaves
        1 mV at the ends of the allowed ``vdet`` range.
@@ -186,6 +191,60 @@ lists.
      - The wells of MP and MPS are tied to ``tail``, which gives 0.23 V.
      - ``efficiency`` bench, ``tail_headroom_v``
      - Closed, 0.23 V
+   * - LR1
+     - After the supply ramp with ``rst_b`` low, the injection loops take tens
+       of microseconds to come into regulation, and the first frame loses
+       most of its signal: ``out`` spikes during the ramp, ``det`` is lifted,
+       and the charge of the Miller capacitor can leave ``det`` only through
+       the photocurrent.
+     - Blocks the loops' start-up
+     - No change adopted. Three remedies were tried (a sink on ``det``
+       during reset, ``out`` held at the shared level, the Miller capacitor
+       switched to ``vdet`` during reset); each disturbs normal frames or
+       leaves ``det`` lifted, and the bleed line is slow to settle as well
+       (design notes, Start-up after the supply ramp). The row is usable from
+       the third frame after release. A downward step of ``vdet`` with the
+       detector common is recovered within the next frame.
+     - ``startup`` bench, own rows ``startup_low`` and ``startup_high`` at
+       every corner
+     - Open, 15.3 % and 27.4 % at tt, 17.6 % and 30.8 % at worst
+   * - LR2
+     - The amplifier part of the noise is 1191 e at 0.26 uW a pixel, and even
+       the whole 167 nA of a 0.3 uW pixel in the input device would leave
+       about 330 e, which with reset kTC exceeds 400 e.
+     - Noise row out of reach at the power limit
+     - The locked row carries its three attempt records, the third with the
+       analysis, and stays printed as unmet with its best figure.
+     - ``noise`` bench; the noise against power comes with the datasheet
+     - Open, out of reach, 1299 e at tt
+   * - LR3
+     - The column bleed departs from a purely dynamic discharge and raises
+       the read part of the noise from 177 e to 396 e.
+     - Documentation
+     - The bleed is kept, since without it the sample moved 5.4 mV. Its cost
+       goes into the note on changes from the published circuit.
+     - The note, with the datasheet
+     - Open, the datasheet is not written yet
+   * - LR4
+     - Periodic clocks were written out period by period, and two benches
+       copied the row's line loads by hand.
+     - Style
+     - Clocks are pulse trains with a period (the standard frame, the swing
+       and the core decks), and the line sections are one subcircuit,
+       ``global_line``, that the row and the loop and mirror benches share.
+     - Reading the decks
+     - Closed
+   * - IR2
+     - The core's tail feeds five of the row's eleven units, so its bench
+       needs ``ibias`` at 5/11 of 20 nA, and the column bleeds, biased from
+       ``ibias`` too, would fall from 320 nA to 145 nA.
+     - Core bench measures the wrong thing
+     - The core bench sinks 9.09 nA from ``ibias`` and feeds 10.9 nA into the
+       labelled ``bleed`` line, so the bleed diode carries its row current of
+       20 nA.
+     - ``settling`` bench of ``signoff/core.toml``, which prints
+       ``branch_na`` and ``bleed_na``
+     - Closed, 81.4 nA a branch and 344 nA a bleed (column at 0.8 V) at tt
 
 The same reviewer could not reproduce the dead zone of a standard select gate
 in a DC sweep. In the read itself, with the bleed at 320 nA and 500 ns to

@@ -166,8 +166,152 @@ supply instead, the bias diode takes about 35 us after the ramp to pull the
 gate of the tail source down against its 3 pF, and the first frame is lost
 entirely (70 % of full scale at 5 nA).
 
+The level of ``out`` that a pixel needs is Vgs of the injection device at its
+own photocurrent above ``vdet``, and only the pixel's loop finds it, with the
+time constant above. An aid that sets ``out`` from a replica (the shared
+level x, made at 2.5 nA) is 50 mV off at 0.625 nA, and one that pulls charge
+off ``det`` leaves ``out`` at the level of the larger current when it lets go.
+To be within 1 % the aid must leave ``out`` within 15 mV of the pixel's own
+level, which is knowing the photocurrent within a factor of 1.5, 10 us after
+the ramp. With this loop (0.27 pF of Miller capacitance at 80 nA a branch)
+the row is therefore out of reach at 0.625 nA; a start-up within one frame
+needs a smaller Miller capacitor or a faster loop, which the stability and
+noise budgets do not allow now.
+
+As built, the row is usable from the third frame after the reset is
+released: at tt the second frame is within 0.01 % of full scale at 5 nA but
+still 7.6 % short at 0.625 nA, and the third frame agrees with the fourth
+within 0.06 % (hand runs of the ``startup`` deck measuring later frames).
+
 A downward step of ``vdet`` by 50 mV, with the detector common following it,
 is benign. The frame that starts 68 us after the step agrees within 0.02 mV
 with a row held at 0.37 V throughout, at 0.625 and 5 nA, because ``det``,
 ``out`` and the tail all move by the step and the charge of the Miller
 capacitor does not change.
+
+Latch-up rule on the matched P rows
+-----------------------------------
+
+The matched P rows (the pixel's MP and the shared MPS, 25 um fingers with a
+dummy at each end) first had one n-tap strip along the top of the row, and
+Magic's full rules flagged LU.3 (p-diffusion more than 15 um from an n-tap)
+at the far ends of the fingers. Both rows now have a second strip 1.0 um below
+the units, mirroring the top one, so the pixel and the shared half still see
+the same well and tap surroundings.
+
+Minimum metal area at lone gate contacts
+----------------------------------------
+
+The single gate contacts of the small devices (the column discharge device
+and both devices of the row clock) left metal1 islands under the met1.6
+minimum area. Each is grown in metal1 by the leaf's script.
+
+Wells around the follower
+-------------------------
+
+The follower's isolated p-well sits in a deep n-well ringed by n-well at vdd.
+A separate n-well for the reset and select PMOS would have had to keep 4.5 um
+from the deep n-well, so both PMOS sit in the ring's n-well, which is at vdd as
+their bodies are.
+
+Pitch of the drawn pixel
+------------------------
+
+The drawn pixel (its half, its frontend and its column discharge, with the
+gaps that the wells need) is 88 um wide, not the 30 um pitch for which the
+row's line loads were estimated, so a drawn row would have global lines of
+about 700 um. At about 0.125 fF/um and 0.25 Ohm/um of metal2 that is some
+90 fF and 175 Ohm a line, against the 30 fF and 60 Ohm that the undrawn row
+carries. The row's benches keep the estimate until the row is drawn. The
+column discharge (16 bleed fingers in one line, 26 um) and the gap beside the
+frontend's deep n-well are the places to win the width back.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once at the crossings that the supply and
+temperature ranges allow, with the leaves extracted and no mismatch, by
+``make crossings`` on 2026-12-22 (logs in build/crossings). The benches are
+``mirror`` for the shared half, ``loop`` for the pixel half, ``swing`` for the
+frontend and the column discharge, ``frame`` for the row clock and the whole
+row, and ``efficiency`` for a pixel with the shared half. The crossings are
+ff at 70 C and 1.62 V (``--corner ff_hot --at vdd=1.62``), ss at 70 C and
+1.62 V (``--corner ss_cold --at temp=70``), and two corners of
+``crossings/passives.toml``: ss at 1.62 V and 0 C with low resistance and
+capacitance, and ff at 1.98 V and 70 C with high resistance and capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff, 70 C, 1.62 V
+     - ss, 70 C, 1.62 V
+     - ss, low passives
+     - ff, high passives
+   * - injection_efficiency
+     - 0.989
+     - 0.989
+     - 0.991
+     - 0.989
+   * - injection_efficiency_1na
+     - 0.974
+     - 0.975
+     - 0.979
+     - 0.975
+   * - detector_offset (mV)
+     - -0.54
+     - -0.36
+     - -0.08
+     - -0.52
+   * - loop_stability (deg)
+     - 65.5
+     - 65.7
+     - 63.7
+     - 65.6
+   * - common_mode_stability (deg)
+     - 57.5
+     - 57.9
+     - 55.7
+     - 57.7
+   * - overrange_common_mode_stability (deg)
+     - 29.4, missed
+     - 30.0, missed
+     - 28.9, missed
+     - 29.6, missed
+   * - shared_mirror_damping (dB)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - output_swing (V)
+     - 1.01
+     - 0.87
+     - 0.93
+     - 0.87
+   * - output_inl (%)
+     - 0.23
+     - 0.21
+     - 0.31
+     - 0.33
+   * - column_settling_both (mV)
+     - 0.69
+     - 0.84
+     - 0.37
+     - 0.71
+   * - function_corners (%)
+     - 0.69
+     - 0.41
+     - 0.40
+     - 0.55
+   * - power_per_pixel (uW)
+     - 0.228
+     - 0.227
+     - 0.222
+     - 0.297
+
+Every block keeps working at the crossings, and every row that is met at the
+five corners is met there. The common-mode margin over range misses at the
+crossings as it does at the corners, and stays listed. The power at ff with
+high passives (0.297 uW) is not a row, since the specification gives power at
+the typical corner only, but it leaves little room. The ``loop`` target ends
+with a failure status because of that listed row.

@@ -33,58 +33,83 @@ reset has charged to vdd, into `det`. The circuits are hand-written SPICE in
 
 ## Results
 
-Figures of `signoff run signoff/row.toml` on the schematic, run on
-2026-12-21 over the five corners of the specification (tt; ss, 1.62 V, 0 C;
-ff, 1.98 V, 70 C; sf and fs, 1.62 V, 0 C), with the worst corner named. No
-block is drawn yet, so no figure is from an extracted layout, and the model
-is not built.
+Figures of `signoff run signoff/row.toml` and `signoff run signoff/core.toml`,
+run on 2026-12-22 over the five corners of the specification (tt; ss, 1.62 V,
+0 C; ff, 1.98 V, 70 C; sf and fs, 1.62 V, 0 C). Every row of the row
+configuration simulates the five leaves as extracted from their layout
+(capacitance only), inside the schematic parents `sbdi_pixel` and `sbdi_row`,
+which keep the estimated loads of the row's global and clock lines. The core's
+row simulates the whole drawn core as extracted. The model is not built.
 
-| row | limit | figure | where |
-|---|---|---|---|
-| injection efficiency, 1 to 5 nA | 0.95 min | 0.989 | ff_hot |
-| injection efficiency at 1 nA (stretch) | 0.95 min | 0.974 | ff_hot |
-| detector-bias spread, pooled variance | 36 mV^2 max | 0.99 mV^2 | tt, 30 samples |
-| linear output swing | 0.8 V min | 0.89 V | fs_cold |
-| output INL | 1 % max | 0.27 % | sf_cold |
-| column settling, 500 to 550 ns | 5 mV max | 0.91 mV | sf_cold |
-| input-referred noise | 400 e max | 1288 e, missed | tt |
-| power per pixel | 0.3 uW max | 0.257 uW | tt |
-| function error, typical | 2 % max | 0.53 % | tt |
-| function error, every corner | 2 % max | 0.79 % | ff_hot |
-| loop phase margin, 0.5 to 10 nA | 45 deg min | 62.9 deg | fs_cold |
-| model agreement | 1 % max | not built | |
+| row | limit | tt | worst | where |
+|---|---|---|---|---|
+| injection efficiency, 1 to 5 nA | 0.95 min | 0.990 | 0.989 | ff_hot |
+| injection efficiency at 1 nA (stretch) | 0.95 min | 0.977 | 0.975 | ff_hot |
+| detector-bias spread, pooled variance | 36 mV^2 max | 0.76 mV^2 | | tt, 30 samples |
+| linear output swing | 0.8 V min | 0.98 V | 0.87 V | ss_cold |
+| output INL | 1 % max | 0.29 % | 0.40 % | sf_cold |
+| column settling, 500 to 550 ns | 5 mV max | 0.25 mV | 0.36 mV | ff_hot |
+| input-referred noise | 400 e max | 1299 e, missed (out of reach) | | tt |
+| power per pixel | 0.3 uW max | 0.258 uW | | tt |
+| function error, typical | 2 % max | 0.50 % | | tt |
+| function error, every corner | 2 % max | 0.50 % | 0.70 % | ff_hot |
+| loop phase margin, 0.5 to 10 nA | 45 deg min | 64.4 deg | 63.7 deg | sf_cold |
+| model agreement | 1 % max | not built | | |
 
-Rows of the project's own, from the same run:
+Rows of the project's own, from the same runs:
 
-| row | limit | figure | where |
-|---|---|---|---|
-| efficiency on 30 mismatch samples | 0.95 min | 0.989 | tt |
-| detector offset at 2.5 nA, vdet 0.42 V | +-1 mV | -0.92 mV | sf_cold |
-| column settling, 450 or 550 ns | 5 mV max | 1.28 mV | sf_cold |
-| common-mode loop phase margin | 45 deg min | 53.5 deg | fs_cold |
-| shared mirror peaking | 1 dB max | 0 dB | every corner |
-| over-range recovery | 1 % max | 0.47 % | ff_hot |
-| over-range neighbours | 1 % max | 0.11 % | ff_hot |
-| common-mode loop margin at 15 and 20 nA | 45 deg min | 23.9 deg, missed | fs_cold |
+| row | limit | tt | worst | where |
+|---|---|---|---|---|
+| efficiency on 30 mismatch samples | 0.95 min | | 0.988 | tt, 30 samples |
+| detector offset at 2.5 nA, vdet 0.42 V | +-1 mV | -0.28 mV | -0.52 mV | ff_hot |
+| column settling, 450 or 550 ns | 5 mV max | 0.51 mV | 0.69 mV | ff_hot |
+| common-mode loop phase margin | 45 deg min | 56.5 deg | 55.5 deg | fs_cold |
+| shared mirror peaking | 1 dB max | 0 dB | 0 dB | every corner |
+| over-range recovery | 1 % max | 0.13 % | 0.37 % | ff_hot |
+| over-range neighbours | 1 % max | 0.07 % | 0.09 % | ff_hot |
+| common-mode loop margin at 15 and 20 nA | 45 deg min | 29.1 deg | 28.5 deg, missed | fs_cold |
+| first frame after power-up, 0.625 nA | 1 % max | 15.3 % | 17.6 %, missed | ff_hot |
+| first frame after power-up, 5 nA | 1 % max | 27.4 % | 30.8 %, missed | sf_cold |
+| core column settling, 450 or 550 ns (drawn core) | 5 mV max | 0.50 mV | 0.67 mV | ff_hot |
 
-Everything not met or not built yet is listed in `signoff/pending`.
+The drawn core (shared half, pixels 0 and 1, their column discharges and the
+row clock) has no DRC error in the kit's KLayout deck or in Magic's full rules,
+matches its schematic in LVS (36 devices, 11 ports) and covers 20,495 um2
+(253 um by 81 um). Its planted fault, pixel 1 left off the mirror line, is
+caught by LVS.
+
+Each block's shortest bench was also run at the corner crossings (ff and ss at
+70 C and 1.62 V, and the passives set against the transistors), and every row
+met at the corners is met there (design notes, Corner crossings).
+
+The first frame after power-up is not yet within 1 %; the row is usable from
+the third frame after the reset is released (design notes, Start-up after the
+supply ramp). Everything not met or not built yet is listed in
+`signoff/pending`.
+
+![the drawn core](doc/figures/core_layout.png)
 
 ## Commands
 
 ```
 make            # the standard frame at tt, printing each column's signal
-make test       # the unit tests, then signoff run on every configuration in signoff/
+make layout     # the five leaves and the core, drawn by Magic into build/layout
+make test       # the unit tests, the layout, then signoff run on every configuration in signoff/
+make crossings  # outside CI: each block's shortest bench at the corner crossings
 ```
 
-`make` needs `PDK_ROOT` (with sky130A), ngspice, tclsh and signoff on the
-path. `.ci/run` installs the Debian packages that the project uses and runs
-`make test`.
+`make` needs `PDK_ROOT` (with sky130A), ngspice, tclsh, Magic and signoff on
+the path. `.ci/run` installs the Debian packages that the project uses and
+runs `make test`. The picture of the core is made by
+`$PYTHON_EXE doc/figures/core_layout.py` after `make layout`.
 
 ## Sign-off
 
 `signoff` is a tool that the project needs and does not contain. It runs the
 benches in `benches/` at every corner and holds each figure to the locked rows
-in `signoff/row.limits.toml`. Its last line is the verdict, and only
+in `signoff/row.limits.toml` (`signoff/row.toml`, kind models). The drawn
+core has its own configuration, `signoff/core.toml` (kind analog), with DRC,
+LVS, extraction and the column settling of its two pixels. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`.
 
@@ -93,8 +118,10 @@ is listed in `signoff/pending`.
 | folder | contents |
 |---|---|
 | `cells/` | the blocks as SPICE subcircuits, leaves and parents |
+| `layout/` | a Magic script for each leaf and one that places the core |
 | `benches/` | ngspice decks, one a row or group of rows |
 | `tools/` | Tcl measurement code that the benches call after each run |
-| `tests/` | tcltest tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | tcltest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `crossings/` | the configuration with the passives set against the transistors, for `make crossings` |
+| `doc/` | the design review, the design notes, the noise attempt records and the core picture |
