@@ -315,3 +315,17 @@ crossings as it does at the corners, and stays listed. The power at ff with
 high passives (0.297 uW) is not a row, since the specification gives power at
 the typical corner only, but it leaves little room. The ``loop`` target ends
 with a failure status because of that listed row.
+
+Matching across the global lines
+--------------------------------
+
+The pixel's MP and MN are drawn as the same generator units as the fingers of
+MPS and of MNS and MD (25/2 and 8/8, one finger each, unrotated), in rows with
+a shorted dummy unit at each end, 1.0 um between units, and the same well
+margins and tap strips in the pixel and in the shared half. LVS drops the
+dummies. The metal over the units is not yet the same in both blocks: the
+shared half joins gates and drains by metal1 bars and metal2 bars at fixed
+heights, the pixel by metal1 plates and columns of vias, because the shared
+units have no dummy beside their inner sources. The MIM lies over the
+frontend's own devices only; the pixel half and its Miller capacitor sit
+beside it.

@@ -51,7 +51,7 @@ foreach {instance leaf gap} $placements {
     set x [expr {$x + $width($leaf)}]
 }
 
-# metal3 bars under the row, nearest first; det, out and col are local to each pixel
+# metal3 bars under the row, nearest first, with det, out and col local to each pixel
 set tracks {det out col tail mirror bleed sel sel_b rst_b dyrst vdd vss}
 set pitch 1.5
 set index 0

@@ -54,22 +54,22 @@ foreach {name device x y parameters} {
 }
 
 # follower well
-# Both pfets share the ring's n-well, because a separate n-well would have to keep 4.5 um from the deep n-well.
+# both pfets share the ring's n-well, because a separate n-well would have to keep 4.5 um from the deep n-well
 rect dnwell 8.6 3.655 13.66 9.545
 rect nwell 7.945 3.255 14.06 12.92
 box values 9.63um 4.685um 12.63um 8.515um
 erase nwell
 
 # vss
-# The bottom bars of the three substrate guard rings line up at y = 4.6 to form one metal1 rail.
+# the bottom bars of the three substrate guard rings line up at y = 4.6 to form one metal1 rail
 rect metal1 1.81 4.485 18.73 4.715
 wire2 18.6 0 4.76
 via1 18.6 4.6
 via2 18.6 2.0
 
 # int
-# The top plate comes down through a metal3 island left of the bottom plate, 1.2 um from it.
-# xmr's drain lies straight above the follower's gate, so that one metal2 line takes int to both.
+# the top plate comes down through a metal3 island left of the bottom plate, 1.2 um from it
+# xmr's drain lies straight above the follower's gate, so that one metal2 line takes int to both
 rect metal3 0 1.2 0.6 2.65
 rect metal4 0.1 2.05 2.6 2.55
 wire2 0.3 0 2.26
