@@ -111,8 +111,9 @@ Start-up after the supply ramp
 
 With the supply ramped from 0 to 1.8 V in 10 us, the bias current already
 sunk, ``rst_b`` held low until 10 us after the ramp and ``vdet`` at 0.42 V,
-the first frame loses most of its signal (``startup`` bench at tt): 15.7 % of
-full scale at 0.625 nA and 26.8 % at 5 nA. During the ramp the tail comes up
+the first frame loses most of its signal (``startup`` bench at tt, on the
+schematic before the leaves were drawn): 15.7 % of full scale at 0.625 nA
+and 26.8 % at 5 nA, and 15.3 % and 27.4 % with the leaves extracted. During the ramp the tail comes up
 before the mirror, ``out`` rises towards the tail, and the injection device
 lifts ``det`` to about 0.6 V. The loop then holds ``out`` low until the
 photocurrent has taken that charge and the Miller capacitor's share of the
@@ -126,8 +127,8 @@ level at the reset-level read, or the charge Cm times the error reaches 1 % of
 full scale. Second, the bleed line takes tens of microseconds to settle after
 power-up (7 pF of decoupling on a 20 nA diode); at the first reset-level read
 it sits 26 mV above its settled value, which alone costs about 3 % of full
-scale at 5 nA. Each attempt below was run on the ``startup`` deck at tt, with
-the changed cells in a copy.
+scale at 5 nA. Each attempt below was run on the ``startup`` deck at tt on the
+schematic, with the changed cells in a copy.
 
 Attempt 1. A sink from ``det`` to vss during reset: an NMOS gated by a new
 ``rst`` line from ``row_clock`` in series with an NMOS on the ``mirror`` line
@@ -157,8 +158,8 @@ the photocurrent, which hold ``out`` low past the release. Not adopted.
 
 A diagnostic run with the sink of attempt 1 enabled by an ideal pulse that
 ends 2 us before the release, so that normal frames see no sink, brought the
-first frame at 0.625 nA within 0.7 % but left 3.4 % at 5 nA, which is the
-bleed line above. A remedy therefore needs a power-up-only path that takes
+first frame at 0.625 nA within 0.7 % but left 3.4 % at 5 nA, which matches the
+error of the bleed line above. A remedy therefore needs a power-up-only path that takes
 the charge off ``det`` and ends microseconds before the release, together
 with a faster start of the bleed bias. The start-up rows stay open with the
 figures of the design as built. When the bias current is ramped with the
