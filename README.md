@@ -41,36 +41,36 @@ configuration simulates the five leaves as extracted from their layout
 which keep the estimated loads of the row's global and clock lines. The core's
 row simulates the whole drawn core as extracted. The model is not built.
 
-| row | limit | tt | worst | where |
-|---|---|---|---|---|
-| injection efficiency, 1 to 5 nA | 0.95 min | 0.990 | 0.989 | ff_hot |
-| injection efficiency at 1 nA (stretch) | 0.95 min | 0.977 | 0.975 | ff_hot |
-| detector-bias spread, pooled variance | 36 mV^2 max | 0.76 mV^2 | | tt, 30 samples |
-| linear output swing | 0.8 V min | 0.98 V | 0.87 V | ss_cold |
-| output INL | 1 % max | 0.29 % | 0.40 % | sf_cold |
-| column settling, 500 to 550 ns | 5 mV max | 0.25 mV | 0.36 mV | ff_hot |
-| input-referred noise | 400 e max | 1299 e, missed (out of reach) | | tt |
-| power per pixel | 0.3 uW max | 0.258 uW | | tt |
-| function error, typical | 2 % max | 0.50 % | | tt |
-| function error, every corner | 2 % max | 0.50 % | 0.70 % | ff_hot |
-| loop phase margin, 0.5 to 10 nA | 45 deg min | 64.4 deg | 63.7 deg | sf_cold |
-| model agreement | 1 % max | not built | | |
+| row | limit | tt | worst | where | netlist |
+|---|---|---|---|---|---|
+| injection efficiency, 1 to 5 nA | 0.95 min | 0.990 | 0.989 | ff_hot | extracted leaves |
+| injection efficiency at 1 nA (stretch) | 0.95 min | 0.977 | 0.975 | ff_hot | extracted leaves |
+| detector-bias spread, pooled variance | 36 mV^2 max | 0.76 mV^2 | | tt, 30 samples | extracted leaves |
+| linear output swing | 0.8 V min | 0.98 V | 0.87 V | ss_cold | extracted leaves |
+| output INL | 1 % max | 0.29 % | 0.40 % | sf_cold | extracted leaves |
+| column settling, 500 to 550 ns | 5 mV max | 0.25 mV | 0.36 mV | ff_hot | extracted leaves |
+| input-referred noise | 400 e max | 1299 e, missed (out of reach) | | tt | extracted leaves |
+| power per pixel | 0.3 uW max | 0.258 uW | | tt | extracted leaves |
+| function error, typical | 2 % max | 0.50 % | | tt | extracted leaves |
+| function error, every corner | 2 % max | 0.50 % | 0.70 % | ff_hot | extracted leaves |
+| loop phase margin, 0.5 to 10 nA | 45 deg min | 64.4 deg | 63.7 deg | sf_cold | extracted leaves |
+| model agreement | 1 % max | not built | | | |
 
 Rows of the project's own, from the same runs:
 
-| row | limit | tt | worst | where |
-|---|---|---|---|---|
-| efficiency on 30 mismatch samples | 0.95 min | | 0.988 | tt, 30 samples |
-| detector offset at 2.5 nA, vdet 0.42 V | +-1 mV | -0.28 mV | -0.52 mV | ff_hot |
-| column settling, 450 or 550 ns | 5 mV max | 0.51 mV | 0.69 mV | ff_hot |
-| common-mode loop phase margin | 45 deg min | 56.5 deg | 55.5 deg | fs_cold |
-| shared mirror peaking | 1 dB max | 0 dB | 0 dB | every corner |
-| over-range recovery | 1 % max | 0.13 % | 0.37 % | ff_hot |
-| over-range neighbours | 1 % max | 0.07 % | 0.09 % | ff_hot |
-| common-mode loop margin at 15 and 20 nA | 45 deg min | 29.1 deg | 28.5 deg, missed | fs_cold |
-| first frame after power-up, 0.625 nA | 1 % max | 15.3 % | 17.6 %, missed | ff_hot |
-| first frame after power-up, 5 nA | 1 % max | 27.4 % | 30.8 %, missed | sf_cold |
-| core column settling, 450 or 550 ns (drawn core) | 5 mV max | 0.50 mV | 0.67 mV | ff_hot |
+| row | limit | tt | worst | where | netlist |
+|---|---|---|---|---|---|
+| efficiency on 30 mismatch samples | 0.95 min | | 0.988 | tt, 30 samples | extracted leaves |
+| detector offset at 2.5 nA, vdet 0.42 V | +-1 mV | -0.28 mV | -0.52 mV | ff_hot | extracted leaves |
+| column settling, 450 or 550 ns | 5 mV max | 0.51 mV | 0.69 mV | ff_hot | extracted leaves |
+| common-mode loop phase margin | 45 deg min | 56.5 deg | 55.5 deg | fs_cold | extracted leaves |
+| shared mirror peaking | 1 dB max | 0 dB | 0 dB | every corner | extracted leaves |
+| over-range recovery | 1 % max | 0.13 % | 0.37 % | ff_hot | extracted leaves |
+| over-range neighbours | 1 % max | 0.07 % | 0.09 % | ff_hot | extracted leaves |
+| common-mode loop margin at 15 and 20 nA | 45 deg min | 29.1 deg | 28.5 deg, missed | fs_cold | extracted leaves |
+| first frame after power-up, 0.625 nA | 1 % max | 15.3 % | 17.6 %, missed | ff_hot | extracted leaves |
+| first frame after power-up, 5 nA | 1 % max | 27.4 % | 30.8 %, missed | sf_cold | extracted leaves |
+| core column settling, 450 or 550 ns (drawn core) | 5 mV max | 0.50 mV | 0.67 mV | ff_hot | extracted core |
 
 The drawn core (shared half, pixels 0 and 1, their column discharges and the
 row clock) has no DRC error in the kit's KLayout deck or in Magic's full rules,
