@@ -21,7 +21,10 @@ signoff: tools layout
 	done
 
 # each script runs in a folder of its own and writes one flat cell to build/layout/CELL.gds
-layout: $(LEAVES:%=build/layout/%.gds)
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/sbdi_core.gds
+
+# the core places the drawn leaves
+build/layout/sbdi_core.gds: $(LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@rm -rf build/layout/$* $@
@@ -51,7 +54,3 @@ tools:
 	@for tool in ngspice tclsh magic $(SIGNOFF); do \
 		command -v $$tool > /dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
 	done
-
-# the core places the drawn leaves
-layout: build/layout/sbdi_core.gds
-build/layout/sbdi_core.gds: $(LEAVES:%=build/layout/%.gds)

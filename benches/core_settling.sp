@@ -39,7 +39,7 @@ set wr_singlescale
 alter rcolumn = 1
 op
 let bleed_na = -1e9 * i(vcolumn)
-let branch_na = 1e9 * (-i(vdd) - 2 * 9.0909e-9) / 5
+let branch_na = 1e9 * (-i(vdd) - 2 * @ibias[dc]) / 5
 echo "bleed_na = $&bleed_na"
 echo "branch_na = $&branch_na"
 echo "op_tail = $&v(xcore.tail)"
