@@ -51,6 +51,42 @@ build/crossings/%.log: tools
 tools:
 	@test -n "$$PDK_ROOT" || { echo "make: PDK_ROOT is not set; it must point at the folder that holds sky130A" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "make: no sky130A models under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
-	@for tool in ngspice tclsh magic $(SIGNOFF); do \
+	@for tool in ngspice tclsh magic iverilog vvp $(SIGNOFF); do \
 		command -v $$tool > /dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
 	done
+
+# outside CI: noise parts and frame power at tt over the bias current, one run at a time
+NOISE_POWER_NA := 10 14 20 28 40 56 80
+
+# signoff sim exits non-zero whenever a row misses, as the noise row always does, so its status
+# is ignored and tools/noise_power.tcl fails on any point without a complete post log
+noise-power: tools
+	@rm -rf build/noise_power
+	@mkdir -p build/noise_power doc/records
+	@at=$$(printf '%sn,' $(NOISE_POWER_NA)); at=$${at%,}; \
+	for bench in noise frame; do \
+		echo "== $(SIGNOFF) sim signoff/row.toml $$bench --corner tt --samples 0 -j 1 --at ibias_current=$$at"; \
+		$(SIGNOFF) sim signoff/row.toml $$bench --corner tt --samples 0 -j 1 --at ibias_current=$$at \
+			--out build/noise_power/$$bench > build/noise_power/$$bench.log 2>&1; \
+		grep -h '^row ' build/noise_power/$$bench.log || true; \
+	done
+	@tclsh tools/noise_power.tcl build/noise_power/noise/spec/noise build/noise_power/frame/spec/frame \
+		$(NOISE_POWER_NA) > build/noise_power/noise_power.csv \
+		|| { echo "make: the sweep is incomplete (see build/noise_power/noise.log and frame.log)" >&2; exit 1; }
+	@mv build/noise_power/noise_power.csv doc/records/noise_power.csv
+	@cat doc/records/noise_power.csv
+
+# outside CI: the model's transfer from 0 to 6 nA, with the parameters of the model bench at each corner
+TRANSFER_CORNERS := tt ss_cold ff_hot sf_cold fs_cold
+comma := ,
+space := $(subst ,, )
+
+# a missed agreement row still leaves its parameters, and the curve is recorded all the same
+transfer: tools
+	@rm -rf build/transfer
+	@mkdir -p build/transfer doc/records
+	-$(SIGNOFF) sim signoff/row.toml model --corner $(subst $(space),$(comma),$(TRANSFER_CORNERS)) \
+		--out build/transfer/model > build/transfer/model.log 2>&1
+	@grep -h '^row ' build/transfer/model.log
+	tclsh tools/transfer.tcl build/transfer doc/records/transfer.csv doc/records/transfer_summary.csv \
+		$(foreach corner,$(TRANSFER_CORNERS),$(corner)=build/transfer/model/spec/model/$(corner)/sbdi_row.params)

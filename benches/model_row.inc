@@ -1,0 +1,82 @@
+* row run of the model bench: one standard frame, pixels at k x 0.625 nA
+.include ../cells/sbdi_row.spice
+.include detectors.inc
+.include standard_frame.inc
+.param vdet_bias=0.42 frame_start=0
+
+Vdd vdd 0 {vdd}
+Vdetsrc vdet_src 0 {vdet_bias}
+Rdet vdet_src vdet 500
+Vcom com 0 {vdet_bias}
+Ibias ibias 0 20n
+
+Xrow vdd 0 ibias vdet det0 det1 det2 det3 det4 det5 det6 det7
++ col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst sbdi_row
+Xd0 det0 com detector iph=0
+Xd1 det1 com detector iph=0.625n
+Xd2 det2 com detector iph=1.25n
+Xd3 det3 com detector iph=1.875n
+Xd4 det4 com detector iph=2.5n
+Xd5 det5 com detector iph=3.125n
+Xd6 det6 com detector iph=3.75n
+Xd7 det7 com detector iph=4.375n
+Ccol0 col0 0 1p
+Ccol1 col1 0 1p
+Ccol2 col2 0 1p
+Ccol3 col3 0 1p
+Ccol4 col4 0 1p
+Ccol5 col5 0 1p
+Ccol6 col6 0 1p
+Ccol7 col7 0 1p
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+echo "op_tail = $&v(xrow.tail1)"
+echo "op_mirror = $&v(xrow.mirror1)"
+echo "op_out = $&v(xrow.xpix0.out)"
+echo "op_det = $&v(det0)"
+
+tran 20n 83u
+let reset_level = vector(8)
+let signal_level = vector(8)
+meas tran sample find v(col0) at=3u
+let reset_level[0] = sample
+meas tran sample find v(col0) at=82u
+let signal_level[0] = sample
+meas tran sample find v(col1) at=3u
+let reset_level[1] = sample
+meas tran sample find v(col1) at=82u
+let signal_level[1] = sample
+meas tran sample find v(col2) at=3u
+let reset_level[2] = sample
+meas tran sample find v(col2) at=82u
+let signal_level[2] = sample
+meas tran sample find v(col3) at=3u
+let reset_level[3] = sample
+meas tran sample find v(col3) at=82u
+let signal_level[3] = sample
+meas tran sample find v(col4) at=3u
+let reset_level[4] = sample
+meas tran sample find v(col4) at=82u
+let signal_level[4] = sample
+meas tran sample find v(col5) at=3u
+let reset_level[5] = sample
+meas tran sample find v(col5) at=82u
+let signal_level[5] = sample
+meas tran sample find v(col6) at=3u
+let reset_level[6] = sample
+meas tran sample find v(col6) at=82u
+let signal_level[6] = sample
+meas tran sample find v(col7) at=3u
+let reset_level[7] = sample
+meas tran sample find v(col7) at=82u
+let signal_level[7] = sample
+
+setplot new
+let photocurrent = vector(8) * 0.625e-9
+let reset_level = tran1.reset_level
+let signal_level = tran1.signal_level
+wrdata model_row.txt reset_level signal_level
+.endc
