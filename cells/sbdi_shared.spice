@@ -18,6 +18,10 @@ XMD mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.
 * puts x near vdet plus the gate-source voltage of an injection device
 XML x x mirror vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=32 as=18.56 ad=18.56 ps=146.56 pd=146.56
 
+* lead capacitor, about 4 pF, bottom plate on the tail
+* the mirror gate follows the tail above the mirror pole, which keeps the eight loops stable together over range
+XCF mirror tail sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
+
 * bias of the column bleeds, 20 nA
 XMBB bleed ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMBD bleed bleed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

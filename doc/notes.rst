@@ -50,8 +50,34 @@ again (8 um by 8 um) raised it to 55 degrees at tt and 52 degrees at fs_cold,
 but the larger capacitor holds more charge from the clamped state and the
 over-range recovery error rose to 2.6 % to 4.5 % of full scale. Halving the
 mirror devices (4 um by 8 um) raised it to 40 degrees and the amplifier noise
-to 1354 e, with a 1.3 mV offset at fs_cold. Neither was adopted, and the row
-stays open.
+to 1354 e, with a 1.3 mV offset at fs_cold. Neither was adopted.
+
+A lead capacitor of about 4 pF from ``tail`` to ``mirror`` in
+``sbdi_shared`` (cap_mim_m3_1, 44.3 um by 44.3 um, bottom plate on ``tail``)
+was tried next, on the schematic with the changed cell in a copy
+(``signoff sim signoff/row.toml BENCH --corner C --schematic --samples 0``,
+2026-12-22). At 20 nA and
+tt the common-mode loop crosses over near 270 kHz, and the mirror pole (5.5 uS
+of MNS and MD on about 3.1 pF of mirror-line gate) lies near 280 kHz. Eight MP
+of 1.44 uS share the tail with an MPS of 4.26 uS, so 73 % of a common-mode
+signal reaches the pixels through MPS and the mirror. The capacitor makes the
+mirror gate follow the tail above the mirror pole instead of falling away, and
+its load on ``tail`` passes more of the signal straight through MP. The margin
+at 15 and 20 nA rose from 27.1 to 49.9 degrees at tt and from 23.8 to 48.8
+degrees at fs_cold (48.4 degrees or more at every corner), and a 3 pF
+capacitor gave 46.0 degrees at fs_cold. The operating point does not change,
+so the efficiency, the offset, the power and the noise stay as they were. The
+over-range recovery at ff_hot moved from 0.48 % to 0.50 %. Two other remedies
+fell short in the same runs: two more units in the shared branch, the most
+that the power row allows, gave 37 degrees at fs_cold, and mirror units of
+4 um by 4 um gave 46.5 degrees but moved the offset to 1.2 mV and the
+amplifier noise to 1711 e.
+
+The lead capacitor was adopted and drawn over the right half of the shared
+half, which widens ``sbdi_shared`` by 9.3 um and the core to 21,247 um2. With
+the leaves extracted the margin over range is 50.3 degrees at tt and
+49.2 degrees at ff_hot, its worst corner (``signoff run signoff/row.toml`` of
+2026-12-22).
 
 Signal lost after over range
 ----------------------------

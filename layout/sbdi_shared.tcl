@@ -19,6 +19,12 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
@@ -113,6 +119,12 @@ for {set r 0} {$r < 4} {incr r} {
     set sright [lindex [place [lindex $singles $r] sky130_fd_pr__pfet_01v8 $sx $y w 2 l 4 nf 1] 2]
 }
 set etop [expr {$ey + 3 * $epitch + 3.0}]
+
+# lead capacitor right of the trunks, 1.34 um clear of the vss trunk and the bleed pin (capm.11)
+# the generator clips w and l to 30 um unless its limits are raised
+set cx 29.0
+set cy 6.0
+set cbox [place XCF sky130_fd_pr__cap_mim_m3_1 $cx $cy w 44.3 l 44.3 wmax 44.3 lmax 44.3]
 
 # wells and taps
 tap psd $x0 [expr {$ny + $nh + 1.0}] $nright [expr {$ny + $nh + 1.5}]
@@ -262,6 +274,12 @@ for {set r 0} {$r < 4} {incr r} {
     via2 $column(tail) [expr {$ey + $r * $epitch + 2.15}]
 }
 
+# the bottom plate is reached through the generator's metal4 strip on its right, from above the top plate
+lassign $cbox - - cright ctop
+via3 $column(tail) [expr {$ctop + 0.6}]
+rect metal4 [expr {$column(tail) - 0.2}] [expr {$ctop + 0.3}] $cright [expr {$ctop + 0.9}]
+rect metal4 [expr {$cright - 0.48}] [expr {$ctop - 0.7}] $cright [expr {$ctop + 0.9}]
+
 # x
 trunk $column(x) [expr {$ny + 5.6}] [expr {$py + 17.9}]
 via2 $column(x) [expr {$ny + 6.0}]
@@ -273,6 +291,8 @@ trunk $column(mirror) 1.1 [expr {$ly + 2.25}]
 rect metal1 [expr {$column(mirror) - 0.3}] $ntop [expr {$column(mirror) + 0.3}] [expr {$ntop + 0.5}]
 stack $column(mirror) [expr {$ntop + 0.28}]
 via2 $column(mirror) [expr {$ly + 2.05}]
+via3 $column(mirror) [expr {$cy + 2.0}]
+rect metal4 [expr {$column(mirror) - 0.2}] [expr {$cy + 1.7}] [expr {$cx + 1.0}] [expr {$cy + 2.3}]
 
 # vss
 trunk $column(vss) 1.1 [expr {$ly + 3.83}]
@@ -294,10 +314,16 @@ for {set r 0} {$r < 4} {incr r} {
 stack $column(vdd) [expr {$etop + 0.75}]
 
 # bleed
-trunk $column(bleed) 1.1 [expr {$ey + 2 * $epitch + 2.35}]
-stack $column(bleed) [expr {$dy + 1.35}]
-stack $column(bleed) [expr {$ftop - 0.1}]
-stack $column(bleed) [expr {$ey + 2 * $epitch + 2.15}]
+# the capacitor covers the column above the diode, and the line climbs in metal2 right of the decoupling instead
+set bx [expr {$fright + 0.8}]
+set contacts [list [expr {$dy + 1.35}] [expr {$ftop - 0.1}] [expr {$ey + 2 * $epitch + 2.15}]]
+trunk $column(bleed) 1.1 [expr {$dy + 1.55}]
+via2 $column(bleed) [lindex $contacts 0]
+rect metal2 [expr {$bx - 0.3}] [expr {[lindex $contacts 0] - 0.2}] [expr {$bx + 0.3}] [expr {[lindex $contacts end] + 0.2}]
+foreach y $contacts {
+    via1 $column(bleed) $y
+    rect metal2 $column(bleed) [expr {$y - 0.2}] $bx [expr {$y + 0.2}]
+}
 
 # pins
 foreach net $ports {
