@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := sbdi_shared sbdi_half sbdi_frontend column_discharge row_clock
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: frame test unit signoff tools layout crossings
+.PHONY: frame test unit signoff tools layout crossings transfer noise-power
 
 frame: tools
 	$(SIGNOFF) sim signoff/row.toml frame --corner tt

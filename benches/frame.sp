@@ -2,13 +2,13 @@ standard frame of the row, pixels at k x 0.625 nA
 .include ../cells/sbdi_row.spice
 .include detectors.inc
 .include standard_frame.inc
-.param vdet_bias=0.42 frame_start=0
+.param vdet_bias=0.42 frame_start=0 ibias_current=20n
 
 Vdd vdd 0 {vdd}
 Vdetsrc vdet_src 0 {vdet_bias}
 Rdet vdet_src vdet 500
 Vcom com 0 {vdet_bias}
-Ibias ibias 0 20n
+Ibias ibias 0 {ibias_current}
 
 Xrow vdd 0 ibias vdet det0 det1 det2 det3 det4 det5 det6 det7
 + col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst sbdi_row

@@ -3,13 +3,13 @@ input-referred noise of one pixel, integration node held
 .include ../cells/sbdi_frontend.spice
 .include ../cells/column_discharge.spice
 .include detectors.inc
-.param vdet_bias=0.42 photocurrent=2.5n
+.param vdet_bias=0.42 photocurrent=2.5n ibias_current=20n
 
 Vdd vdd 0 {vdd}
 Vdetsrc vdet_src 0 {vdet_bias}
 Rdet vdet_src vdet 500
 Vcom com 0 {vdet_bias}
-Ibias ibias 0 20n
+Ibias ibias 0 {ibias_current}
 Vrst rst_b 0 {vdd}
 Vsel sel 0 0
 Vdyrst dyrst 0 0
