@@ -12,7 +12,7 @@ saw the specification, the plan and a description of the changes but not the
 netlists. That review gave C1 to C4. The first landing was then read as a
 designer reads a design at review, with decks that the project does not hold,
 which gave LR1 to LR4, and the texts of the next pieces of work were read
-against the tools, which gave IR2. The state column gives the result of the
+against the tools, which gave IR1 to IR5. The state column gives the result of the
 ``signoff run signoff/row.toml`` and ``signoff run signoff/core.toml`` whose
 figures the README lists, with the row's leaves extracted from their layout.
 
@@ -35,7 +35,7 @@ figures the README lists, with the row's leaves extracted from their layout.
        half at three times the branch current, shunt noiseless in ``.noise``.
        The power row is kept and the noise row has three recorded attempts.
      - ``noise`` bench, which prints the amplifier, reset and read parts
-     - Open, out of reach, 1299 e (amplifier 1194 e, read 419 e)
+     - Open, out of reach, 1298 e (amplifier 1192 e, read 419 e)
    * - DR2
      - A plain diode for the shared mirror sits far below the pixels' ``out``,
        so MN and MP see other drain voltages than MNS and MPS and every
@@ -71,7 +71,7 @@ figures the README lists, with the row's leaves extracted from their layout.
      - Miller capacitor of about 0.22 pF from ``out`` to ``det`` in
        ``sbdi_half`` (pmos in accumulation). Twelve currents from 0.5 to 10 nA.
      - ``loop`` bench prints the worst margin, its current and crossover
-     - Closed, 63.7 degrees at worst
+     - Closed, 64.3 degrees at worst
    * - DR6
      - With no static load the follower ends in weak inversion and the column
        rises as n Vt ln t, a floor near the 5 mV limit.
@@ -91,7 +91,7 @@ figures the README lists, with the row's leaves extracted from their layout.
        clamp (R3).
      - ``overrange`` bench, rows ``overrange_recovery`` and
        ``overrange_neighbours``
-     - Closed, 0.37 % and 0.09 % at worst
+     - Closed, 0.40 % and 0.08 % at worst
    * - DR8
      - The drawn core has two pixels on a tail sized for the whole row.
      - Core bench measures the wrong thing
@@ -111,8 +111,11 @@ figures the README lists, with the row's leaves extracted from their layout.
      - The planted fault that must move a model figure had no row to fail.
      - Fault could not be caught
      - The model agreement compares block-run parameters with the whole row.
-     - Model bench, not built yet
-     - Open, listed in ``signoff/pending``
+       The fault is a slip in the parent ``sbdi_row`` (pixel 5's mirror gate
+       on the bleed line), which no block run sees.
+     - ``model`` bench, row ``model_agreement``; fault
+       ``row_mirror_on_bleed``
+     - Closed, 0.35 % at worst; under the fault 7 % to 57 % over the corners
    * - R1
      - With untrimmed offsets a pixel settled below ``vdet`` draws shunt
        current that the NMOS injection device cannot return, so it is blind
@@ -135,7 +138,7 @@ figures the README lists, with the row's leaves extracted from their layout.
        needed the Miller capacitor doubled (26 degrees before).
      - Own rows ``common_mode_stability`` (all eight loops broken together,
        Tian's method) and ``shared_mirror_damping`` (``mirror`` bench)
-     - Closed, 55.5 degrees and 0 dB at worst
+     - Closed, 62.4 degrees and 0 dB at worst
    * - R3
      - After over range nothing pulls ``det`` down, so the pixel loses about
        7 % of full scale in its next frame.
@@ -170,10 +173,12 @@ figures the README lists, with the row's leaves extracted from their layout.
        about 20 degrees, so a uniform scene over range rings.
      - Degrades a mode change
      - The stability sweep runs on to 15 and 20 nA, with an own row. A larger
-       Miller capacitor meets it but breaks the over-range recovery, so the
-       row stays open.
+       Miller capacitor met it but broke the over-range recovery. A lead
+       capacitor of 4 pF from ``tail`` to ``mirror`` in ``sbdi_shared`` makes
+       the mirror follow the tail above the mirror pole and meets it with the
+       operating point unchanged (design notes, Common-mode loop over range).
      - Own row ``overrange_common_mode_stability``
-     - Open, 28.5 degrees at fs_cold
+     - Closed, 49.2 degrees at worst
    * - C3
      - The level shift tracks process but not ``vdet``, so the offset leaves
        1 mV at the ends of the allowed ``vdet`` range.
@@ -207,7 +212,7 @@ figures the README lists, with the row's leaves extracted from their layout.
        detector common is recovered within the next frame.
      - ``startup`` bench, own rows ``startup_low`` and ``startup_high`` at
        every corner
-     - Open, 15.3 % and 27.4 % at tt, 17.6 % and 30.8 % at worst
+     - Open, 15.3 % and 28.7 % at tt, 17.6 % and 32.3 % at worst
    * - LR2
      - The amplifier part of the noise is 1191 e at 0.26 uW a pixel, and even
        the whole 167 nA of a 0.3 uW pixel in the input device would leave
@@ -215,16 +220,17 @@ figures the README lists, with the row's leaves extracted from their layout.
      - Noise row out of reach at the power limit
      - The locked row carries its three attempt records, the third with the
        analysis, and stays printed as unmet with its best figure.
-     - ``noise`` bench; the noise against power comes with the datasheet
-     - Open, out of reach, 1299 e at tt
+     - ``noise`` bench; ``make noise-power``, whose record the datasheet
+       gives
+     - Open, out of reach, 1298 e at tt
    * - LR3
      - The column bleed departs from a purely dynamic discharge and raises
        the read part of the noise from 177 e to 396 e.
      - Documentation
      - The bleed is kept, since without it the sample moved 5.4 mV. Its cost
        goes into the note on changes from the published circuit.
-     - The note, with the datasheet
-     - Open, the datasheet is not written yet
+     - The datasheet, Changes from the published circuit
+     - Closed
    * - LR4
      - Periodic clocks were written out period by period, and two benches
        copied the row's line loads by hand.
@@ -233,6 +239,19 @@ figures the README lists, with the row's leaves extracted from their layout.
        and the core decks), and the line sections are one subcircuit,
        ``global_line``, that the row and the loop and mirror benches share.
      - Reading the decks
+     - Closed
+   * - IR1
+     - Once the leaves are drawn the row benches simulate the extracted
+       leaves and kind models runs no LVS, so a leaf fault that patches only
+       a schematic changes nothing that runs.
+     - Fault could not be caught
+     - The leaf fault patches the schematic and the layout script of
+       ``sbdi_half`` alike and rebuilds the layout (``build = "make
+       layout"``). A schematic-only slip is left to LVS in the core's
+       configuration.
+     - Fault ``half_miller_to_tail`` (``loop_stability``, 17 to 18 degrees
+       at the five corners); fault ``pixel_off_mirror`` of
+       ``signoff/core.toml``
      - Closed
    * - IR2
      - The core's tail feeds five of the row's eleven units, so its bench
@@ -245,6 +264,35 @@ figures the README lists, with the row's leaves extracted from their layout.
      - ``settling`` bench of ``signoff/core.toml``, which prints
        ``branch_na`` and ``bleed_na``
      - Closed, 81.4 nA a branch and 344 nA a bleed (column at 0.8 V) at tt
+   * - IR3
+     - The model's block run of one pixel with the shared half at the row's
+       20 nA would put 220 nA in each branch and move the level shift, a dark
+       error of about 1.2 % of full scale.
+     - Model figure wrong
+     - The pixel run sinks 4/11 of 20 nA (7.27 nA), so its four tail units
+       carry 80 nA each, and prints that current. The frontend's run keeps
+       the row's 320 nA bleed on its column.
+     - ``model`` bench, which prints ``bias_na``
+     - Closed, 7.27 nA
+   * - IR4
+     - The noise-against-power curve was to mark where 400 e is met, but
+       reset and read alone exceed it at any ``ibias``.
+     - Record would claim a point that does not exist
+     - The record marks the floor of reset and read (485 to 587 e over the
+       sweep) and where the amplifier part would meet it. In the sweep it
+       never does, and power-law fits meet near 5 uW a pixel.
+     - ``make noise-power``, record of noise against power
+     - Closed
+   * - IR5
+     - A bench that fails on any unknown output cannot be written for real
+       outputs in this Icarus, since ``$isunknown`` on a real misreads.
+     - Bench could pass a dead model
+     - The model starts every real output at NaN, and its bench tests
+       ``y != y`` on the columns and keeps ``$isunknown`` for the clocks, one
+       clock a call, since on a concatenation it read known bits as unknown.
+     - ``model/sbdi_row_tb.sv`` in ``make test``, with a row that never
+       writes its columns as a case that must fail
+     - Closed
 
 The same reviewer could not reproduce the dead zone of a standard select gate
 in a DC sweep. In the read itself, with the bleed at 320 nA and 500 ns to

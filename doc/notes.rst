@@ -130,7 +130,7 @@ The noise row is held at 400 e and is out of reach at the power limit. Its
 three attempts and the analysis are kept as records of their own ("Input
 noise, attempt 1" to "attempt 3"), each with what changed, the figure and the
 command that made it. The best figure is 1264 e at 0.283 uW (attempt 3), and
-the row as built gives 1288 e at 0.257 uW.
+the row as built gives 1298 e at 0.258 uW with the leaves extracted.
 
 Start-up after the supply ramp
 ------------------------------
@@ -216,6 +216,17 @@ with a row held at 0.37 V throughout, at 0.625 and 5 nA, because ``det``,
 ``out`` and the tail all move by the step and the charge of the Miller
 capacitor does not change.
 
+Clock check of the model's bench
+--------------------------------
+
+The model's own bench first tested its clocks with one ``$isunknown`` on the
+concatenation of ``rst_b``, ``sel`` and ``dyrst``. In this Icarus the call
+returned true for clocks that were all 0 or 1, so a bench around a row that
+never wrote its columns reported unknown clocks as well as NaN columns, and
+the count of failures exceeded the count of checks. The bench now calls
+``$isunknown`` once a clock. Real outputs are never passed to it: each
+column starts at NaN and is tested with ``y != y``.
+
 Latch-up rule on the matched P rows
 -----------------------------------
 
@@ -258,7 +269,8 @@ Corner crossings
 
 Each block's shortest bench was run once at the crossings that the supply and
 temperature ranges allow, with the leaves extracted and no mismatch, by
-``make crossings`` on 2026-12-22 (logs in build/crossings). The benches are
+``make crossings`` on 2026-12-22 after the lead capacitor was added to the
+shared half (logs in build/crossings). The benches are
 ``mirror`` for the shared half, ``loop`` for the pixel half, ``swing`` for the
 frontend and the column discharge, ``frame`` for the row clock and the whole
 row, and ``efficiency`` for a pixel with the shared half. The crossings are
@@ -291,20 +303,20 @@ capacitance, and ff at 1.98 V and 70 C with high resistance and capacitance.
      - -0.08
      - -0.52
    * - loop_stability (deg)
-     - 65.5
-     - 65.7
-     - 63.7
-     - 65.6
+     - 65.9
+     - 66.2
+     - 64.3
+     - 66.1
    * - common_mode_stability (deg)
-     - 57.5
-     - 57.9
-     - 55.7
-     - 57.7
+     - 62.3
+     - 63.4
+     - 61.9
+     - 63.4
    * - overrange_common_mode_stability (deg)
-     - 29.4, missed
-     - 30.0, missed
-     - 28.9, missed
-     - 29.6, missed
+     - 49.1
+     - 51.1
+     - 49.3
+     - 51.1
    * - shared_mirror_damping (dB)
      - 0
      - 0
@@ -318,7 +330,7 @@ capacitance, and ff at 1.98 V and 70 C with high resistance and capacitance.
    * - output_inl (%)
      - 0.23
      - 0.21
-     - 0.31
+     - 0.30
      - 0.33
    * - column_settling_both (mV)
      - 0.69
@@ -337,11 +349,10 @@ capacitance, and ff at 1.98 V and 70 C with high resistance and capacitance.
      - 0.297
 
 Every block keeps working at the crossings, and every row that is met at the
-five corners is met there. The common-mode margin over range misses at the
-crossings as it does at the corners, and stays listed. The power at ff with
-high passives (0.297 uW) is not a row, since the specification gives power at
-the typical corner only, but it leaves little room. The ``loop`` target ends
-with a failure status because of that listed row.
+five corners is met there, the common-mode margin over range included. The
+power at ff with high passives (0.297 uW) is not a row, since the
+specification gives power at the typical corner only, but it leaves little
+room.
 
 Matching across the global lines
 --------------------------------

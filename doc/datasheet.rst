@@ -1,0 +1,651 @@
+needle-row: SBDI row readout
+============================
+
+needle-row reads one row of eight detectors of an uncooled thermal imager. It
+is analog IP on SKY130 with the 1.8 V devices. Each pixel holds its detector
+at the bias voltage ``vdet`` with a share-buffered direct injection (SBDI)
+input, integrates the detector current on a 0.5 pF MIM capacitor and drives its
+own column through a source follower. The reference half of every pixel's
+buffer amplifier (tail source, reference input and mirror diode) is built once
+at the row end and reaches the pixels through two global lines, ``tail`` and
+``mirror``. Each column is discharged by a clocked device before it is read,
+so there is no static column load.
+
+.. code-block:: text
+
+    ibias vdet                   det0            det7
+      |    |                      |                |
+    +-+----+-------+   tail   +---+------+     +---+------+
+    | sbdi_shared  |==========| pixel 0  | ... | pixel 7  |
+    | tail, MPS,   |  mirror  | half +   |     | half +   |
+    | MNS, shift   |==========| frontend |     | frontend |
+    +------+-------+          +---+------+     +---+------+
+           | bleed                |                |
+    rst_b, sel -> row_clock -> sel_b               |
+    dyrst -------------> column_discharge (x8)     |
+                                 col0   ...      col7
+
+The loop of a pixel runs from ``det`` through the PMOS input MP of
+``sbdi_half`` to ``out``, which drives the gate of the NMOS injection device
+in ``sbdi_frontend``. The injection device carries the detector current from
+the integration node ``int``, which a PMOS reset charges to vdd, into ``det``.
+The loop holds ``det`` at ``vdet``, so the detector sees zero bias, and the
+charge integrated on ``int`` is read through the follower as a fall of the
+column level between a reset-level read and a signal read.
+
+The IP has no logic. Its clocks (``rst_b``, ``sel``, ``dyrst``) come from the
+host, so there is no synthesis flow and no timing sign-off.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Contents
+   * - ``sbdi_shared``
+     - 1
+     - bias diode for ``ibias``, tail source for eleven units of 80 nA,
+       reference input MPS (three units) with its gate on ``vdet``, mirror
+       MNS and MD with a diode level shift, lead capacitor of 4 pF from
+       ``tail`` to ``mirror``, bias of the column bleeds
+   * - ``sbdi_half``
+     - 8
+     - input MP (gate ``det``, source ``tail``), mirror device MN (gate
+       ``mirror``), Miller capacitor from ``out`` to ``det``
+   * - ``sbdi_frontend``
+     - 8
+     - injection device, anti-blooming clamp, 0.5 pF MIM capacitor, PMOS
+       reset, body-tied NMOS follower, select transmission gate
+   * - ``column_discharge``
+     - 8
+     - discharge device on ``dyrst``, column bleed of 320 nA
+   * - ``row_clock``
+     - 1
+     - inverter that makes ``sel_b``
+
+The subcircuits are in ``cells/``, one block a file, with ``sbdi_pixel`` and
+``sbdi_row`` as parents. ``sbdi_row`` is the IP.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vdd``
+     - supply
+     - 1.62 to 1.98 V
+   * - ``vss``
+     - supply
+     - ground
+   * - ``ibias``
+     - input, current
+     - bias reference, 20 nA sunk by the host; the tail, the shared branch and
+       the column bleeds are mirrored from it
+   * - ``vdet``
+     - input, voltage
+     - detector bias, 0.42 V nominal; the detector common must be at the same
+       voltage
+   * - ``det0`` to ``det7``
+     - input, current
+     - detector anodes, one a pixel, held at ``vdet``
+   * - ``col0`` to ``col7``
+     - output, voltage
+     - column outputs, each driving up to 1 pF; valid 500 ns after release
+   * - ``rst_b``
+     - input, clock
+     - integration-node reset, asserted low
+   * - ``sel``
+     - input, clock
+     - row select, asserted high; hands the columns to the followers
+   * - ``dyrst``
+     - input, clock
+     - column discharge, asserted high; must not overlap ``sel``
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Notes
+   * - supply ``vdd``
+     - 1.62 to 1.98 V
+     -
+   * - temperature
+     - 0 to 70 C
+     -
+   * - ``vdet``
+     - 0.42 V nominal, 0.25 to 0.5 V
+     - the residual offset is held within 1 mV at 0.42 V; it reaches 1.4 mV at
+       0.35 V and 0.46 V (review finding C3)
+   * - ``ibias``
+     - 20 nA
+     - sunk from the pin
+   * - detector
+     - 10 Mohm and 0.5 pF to the detector common
+     - the figures below are with this detector model
+   * - photocurrent
+     - 0 to 5 nA for full scale, up to 20 nA over range
+     - full scale is 0.8 V on ``int``, 80 us at 5 nA
+   * - column load
+     - 1 pF
+     -
+   * - clock edges
+     - 5 ns, from 500 Ohm
+     -
+
+Frame timing
+------------
+
+Every figure below uses this 100 us frame. Release is the instant at which
+the column is handed from the discharge device to the follower, and the
+column is sampled 500 ns after release. The two reads are subtracted by the
+host (correlated read).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+     - Signals
+   * - reset
+     - 0 to 2.0 us
+     - ``rst_b`` low
+   * - reset-level read
+     - release at 2.5 us, sample at 3.0 us
+     - ``dyrst`` high 2.29 to 2.49 us, ``sel`` high 2.50 to 3.10 us
+   * - integration
+     - 2.0 to 82.0 us
+     -
+   * - signal read
+     - release at 81.5 us, sample at 82.0 us
+     - ``dyrst`` high 81.29 to 81.49 us, ``sel`` high 81.50 to 82.10 us
+   * - next reset
+     - 100 us
+     -
+
+``dyrst`` and ``sel`` must never overlap, because a follower that fights the
+discharge device draws tens of microamperes.
+
+Results
+-------
+
+The figures are from ``signoff run signoff/row.toml`` and ``signoff run
+signoff/core.toml`` on 2026-12-22 (spec/table.md and spec/values.csv of those
+runs), over the five corners of the specification: tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low),
+sf_cold and fs_cold (1.62 V, 0 C). Every row of the row configuration
+simulates the five leaves as extracted from their layout (capacitance only)
+inside the schematic parents ``sbdi_pixel`` and ``sbdi_row``, which carry the
+estimated loads of the global and clock lines. The core's row simulates the
+whole drawn core as extracted. The noise figure is an estimate from ``.noise``
+plus kTC, since ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - Netlist
+   * - injection efficiency, incremental 1 to 5 nA
+     - 0.95 min
+     - 0.990
+     - 0.989
+     - ff_hot
+     - extracted leaves
+   * - injection efficiency at 1 nA (stretch)
+     - 0.95 min
+     - 0.977
+     - 0.975
+     - ff_hot
+     - extracted leaves
+   * - detector-bias spread, pooled variance
+     - 36 mV^2 max
+     - 0.96 mV^2
+     -
+     - tt, 30 samples
+     - extracted leaves
+   * - linear output swing
+     - 0.8 V min
+     - 0.98 V
+     - 0.87 V
+     - ss_cold
+     - extracted leaves
+   * - output INL
+     - 1 % max
+     - 0.29 %
+     - 0.40 %
+     - sf_cold
+     - extracted leaves
+   * - column settling, 500 to 550 ns
+     - 5 mV max
+     - 0.25 mV
+     - 0.36 mV
+     - ff_hot
+     - extracted leaves
+   * - input-referred noise
+     - 400 e max
+     - 1298 e, missed
+     -
+     - tt
+     - extracted leaves
+   * - power per pixel
+     - 0.3 uW max
+     - 0.258 uW
+     -
+     - tt
+     - extracted leaves
+   * - function error (frame of eight currents)
+     - 2 % max
+     - 0.50 %
+     - 0.70 %
+     - ff_hot
+     - extracted leaves
+   * - loop phase margin, 0.5 to 10 nA
+     - 45 deg min
+     - 65.0 deg
+     - 64.3 deg
+     - sf_cold
+     - extracted leaves
+   * - model against transistors, integrated output
+     - 1 % max
+     - 0.17 %
+     - 0.35 %
+     - ff_hot
+     - model, and extracted leaves
+   * - efficiency on 30 mismatch samples
+     - 0.95 min
+     -
+     - 0.988
+     - tt, 30 samples
+     - extracted leaves
+   * - detector offset at 2.5 nA
+     - +-1 mV
+     - -0.28 mV
+     - -0.52 mV
+     - ff_hot
+     - extracted leaves
+   * - column settling, 450 or 550 ns
+     - 5 mV max
+     - 0.51 mV
+     - 0.69 mV
+     - ff_hot
+     - extracted leaves
+   * - common-mode loop phase margin
+     - 45 deg min
+     - 62.7 deg
+     - 62.4 deg
+     - ff_hot
+     - extracted leaves
+   * - shared mirror peaking
+     - 1 dB max
+     - 0 dB
+     - 0 dB
+     - every corner
+     - extracted leaves
+   * - recovery after four times full scale
+     - 1 % max
+     - 0.17 %
+     - 0.40 %
+     - ff_hot
+     - extracted leaves
+   * - neighbours of a pixel over range
+     - 1 % max
+     - 0.07 %
+     - 0.08 %
+     - ff_hot
+     - extracted leaves
+   * - common-mode loop margin at 15 and 20 nA
+     - 45 deg min
+     - 50.3 deg
+     - 49.2 deg
+     - ff_hot
+     - extracted leaves
+   * - first frame after power-up, 0.625 nA
+     - 1 % max
+     - 15.3 %, missed
+     - 17.6 %, missed
+     - ff_hot
+     - extracted leaves
+   * - first frame after power-up, 5 nA
+     - 1 % max
+     - 28.7 %, missed
+     - 32.3 %, missed
+     - sf_cold
+     - extracted leaves
+   * - core column settling, 450 or 550 ns
+     - 5 mV max
+     - 0.50 mV
+     - 0.67 mV
+     - ff_hot
+     - extracted core
+
+Transfer and linearity
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: figures/transfer_inl.png
+
+The column signal falls linearly with the integrated charge (swing bench,
+every pixel at 5 nA, 28 reads of one long frame). The linear swing is 0.98 V
+at tt and 0.87 V at ss_cold, and the INL over the first 0.8 V of swing against
+I t is 0.29 % at tt and 0.40 % at sf_cold. The gain from ``int`` to the
+column is 0.98 at tt, and the integration capacitance, with the follower gate
+and the junctions, is 536 fF, so the conversion gain is about 0.29 uV per
+electron.
+
+Against photocurrent (model transfer curve, 0 to 6 nA, recorded by ``make
+transfer``), the gain is 0.143 V/nA at tt, 0.127 V/nA at ss_cold and
+0.161 V/nA at ff_hot. Between 1 and 5 nA the curve lies within 0.12 % (tt)
+and 0.15 % (ff_hot) of full scale of a straight line. The dark level (9.5 mV
+at tt, from a dark current of about 66 pA) lies 0.71 % (tt) and 1.0 %
+(ff_hot) of full scale above the line fitted from 0 to 5 nA. The curve is
+flatter below 1 nA, where the injection device's transconductance is smallest
+and the shunt takes a larger share of the photocurrent (efficiency 0.977 at
+1 nA against 0.990 between 1 and 5 nA at tt). At 6 nA the column signal is
+0.86 V at tt and 0.77 V at ss_cold.
+
+Column settling
+~~~~~~~~~~~~~~~
+
+.. image:: figures/settling.png
+
+Each column is discharged for 200 ns, released, and sampled 500 ns later. A
+bleed of 320 nA in ``column_discharge`` keeps the follower out of deep weak
+inversion at the sample, so the sample moves by at most 0.36 mV between 500
+and 550 ns and 0.69 mV between 450 and 500 ns at any corner.
+
+Loop stability
+~~~~~~~~~~~~~~
+
+.. image:: figures/loop.png
+
+The loop gain of one pixel is measured at the ``out``/``gate`` break by
+Tian's method at twelve photocurrents from 0.5 to 10 nA, with the 0.5 pF
+detector. The worst margin lies at 10 nA: 65.0 degrees at tt and 64.3 degrees
+at sf_cold. The eight loops broken and driven together close through the
+shared half and its mirror, and keep 62.4 degrees up to 10 nA and
+49.2 degrees at 15 and 20 nA, a uniform scene at up to four times full scale,
+at every corner.
+
+Noise
+~~~~~
+
+.. image:: figures/noise.png
+
+The input-referred noise of one signal read is 1298 e at tt. It is the sum of
+three parts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - Origin
+   * - amplifier
+     - 1192 e
+     - the loop impresses the amplifier's input noise on ``det``, and the
+       10 Mohm shunt turns it into a current integrated for 80 us
+   * - reset
+     - 294 e
+     - kTC of the hard PMOS reset on 536 fF
+   * - read
+     - 419 e
+     - follower and bleed noise sampled on the 1 pF column, referred to
+       ``int``
+   * - total
+     - 1298 e
+     - limit 400 e
+
+The noise against power is recorded by ``make noise-power``, which sweeps
+``ibias`` and runs the noise and frame benches at tt on the extracted leaves
+(record of 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``ibias``
+     - Power per pixel
+     - Amplifier
+     - Read
+     - Floor (reset and read)
+     - Total
+   * - 10 nA
+     - 0.152 uW
+     - 1357 e
+     - 385 e
+     - 485 e
+     - 1440 e
+   * - 14 nA
+     - 0.194 uW
+     - 1270 e
+     - 402 e
+     - 498 e
+     - 1364 e
+   * - 20 nA
+     - 0.258 uW
+     - 1192 e
+     - 419 e
+     - 512 e
+     - 1298 e
+   * - 28 nA
+     - 0.343 uW
+     - 1126 e
+     - 437 e
+     - 527 e
+     - 1243 e
+   * - 40 nA
+     - 0.471 uW
+     - 1060 e
+     - 458 e
+     - 544 e
+     - 1192 e
+   * - 56 nA
+     - 0.641 uW
+     - 1000 e
+     - 480 e
+     - 563 e
+     - 1148 e
+   * - 80 nA
+     - 0.896 uW
+     - 939 e
+     - 508 e
+     - 587 e
+     - 1107 e
+
+The reset part (294 e) and the read part set a floor of 485 to 587 e, which
+rises slowly with ``ibias`` because the column bleeds are mirrored from it.
+The amplifier part falls only as about ``ibias`` to the power -0.18 over the
+sweep, not as its inverse square root, so it stays above the floor over the
+whole sweep. Power-law fits of both parts over the seven points meet near
+480 nA, about 5 uW a pixel, at about 690 e; that point is an extrapolation,
+not a run. 400 e is therefore reached at no power with this read path, since
+reset and read alone exceed it. To reach 400 e the read path would have to
+stay under about 270 e referred to ``int`` (the square root of 400 e squared
+less the reset part squared), even with a noiseless amplifier. The follower's
+own n kT/2C on the 1 pF column gave 177 e before the bleed was added, so a
+read path that settles within 5 mV at 500 ns without a static bleed, or with
+a bleed whose noise does not reach the sample, would be needed, and the
+amplifier part would have to fall within the same 270 e, which the sweep does
+not approach at any power it covers. Neither was built or simulated.
+
+Start-up
+~~~~~~~~
+
+.. image:: figures/startup.png
+
+With the supply ramped from 0 to the corner's vdd in 10 us, ``ibias``
+already sunk and ``rst_b`` released 10 us after the ramp, the injection loops
+take tens of microseconds to regulate, and the first frame loses 12.4 % to
+17.6 % of full scale at 0.625 nA and 23.8 % to 32.3 % at 5 nA over the
+corners (``startup`` bench). The
+row is usable from the third frame after the reset is released, that is
+about 200 us after the supply ramp ends: at tt the third frame agrees with the
+fourth within 0.06 % of full scale (hand runs of the ``startup`` deck, design
+notes, Start-up after the supply ramp). A downward step of ``vdet`` by 50 mV,
+with the detector common following it, is recovered within the next frame.
+
+Real-number model
+-----------------
+
+``model/sbdi_row.sv`` is a real-number SystemVerilog model of the row. Its
+inputs are the eight photocurrents and the three clocks, its outputs the
+eight column levels. Each integration node obeys
+
+.. code-block:: text
+
+    C(v) dv/dt = -(I_dark(v) + eta(I_ph, v) I_ph)    while rst_b is high
+    v = V_dd                                          while rst_b is low
+
+and each column is the read transfer T(v) while ``sel`` is high, 0 V while
+``dyrst`` is high, and holds otherwise. C, I_dark, eta, T and V_dd are tables
+in a parameter file that the block runs of the ``model`` bench write at each
+corner. The frontend's run gives the capacitance of ``int`` (100 kHz, six
+levels) and the read transfer (``int`` held at 27 levels, column sampled
+500 ns after release with the 320 nA bleed on it). The run of one pixel with
+the shared half, at 4/11 of 20 nA so that its four tail units carry the row's
+80 nA each, gives the injected current against photocurrent (0 to 6 nA) at
+four levels of ``int``, from which the dark current and the efficiency follow.
+The bench then runs the model in Icarus and the transistor row in ngspice over
+the same standard frame with the pixels at k x 0.625 nA, and compares the
+correlated signals. The worst pixel differs by 0.17 % of full scale at tt and
+0.35 % at ff_hot. The model's own bench (``model/sbdi_row_tb.sv``, run by
+``make test``) checks two frames against worked answers with ideal
+parameters.
+
+Unmet items
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Why
+   * - input-referred noise
+     - 1298 e at tt (1264 e at 0.283 uW in the best of three recorded
+       attempts, on the schematic)
+     - Out of reach at the power limit: the amplifier part through the
+       10 Mohm shunt needs far more current than 0.3 uW allows, and reset and
+       read alone exceed 400 e (Noise above, and the three input-noise
+       attempt records)
+   * - first frame after power-up (own rows)
+     - 15.3 % and 28.7 % at tt, 17.6 % and 32.3 % at worst
+     - The level of ``out`` settles with Cm n Vt over the photocurrent, about
+       16 us at 0.625 nA, and the bleed line takes tens of microseconds to
+       settle. Three recorded remedies each disturbed normal frames or left
+       ``det`` lifted (design notes, Start-up after the supply ramp). The row
+       is usable from the third frame.
+
+Layout
+------
+
+.. image:: figures/core_layout.png
+
+The shared half, pixels 0 and 1, their column discharges and the row clock are
+drawn by Magic scripts in ``layout/`` with the PDK's device generators. The
+core covers 21,247 um2 (262 um by 81 um), has no DRC error in the PDK's
+KLayout deck or in Magic's full rules, and matches its schematic in LVS
+(37 devices, 11 ports). Each pixel's MP and MN are drawn as the same
+generator units as the fingers of MPS and MNS, in the same orientation and
+with the same dummies and surroundings. A drawn pixel is 88 um wide, where the
+row's line loads were estimated for a 30 um pitch (design notes, Pitch of the
+drawn pixel).
+
+Changes from the published circuit
+----------------------------------
+
+The circuit follows the SBDI readout with its dynamic discharging output
+stage of "Focal-Plane-Arrays and CMOS Readout Techniques of Infrared Imaging
+Systems" (Hsieh, Wu, Jih and Sun), Section IV.A.6 and Fig. 9. The changes for
+a 1.8 V supply and the SKY130 devices are these:
+
+Diode level shift in the shared half
+    A plain mirror diode sits near 0.45 V while every ``out`` sits near
+    0.8 V, so MN and MP would see other drain voltages than MNS and MPS, and
+    every detector would settle several millivolts off ``vdet``. A diode of
+    32 fingers of the injection device lifts the shared drain node to the
+    level of ``out``, and the offset stays within 0.52 mV at 2.5 nA. A diode
+    was chosen over a follower, because a follower closes a slow loop around
+    the mirror.
+
+Miller capacitor
+    At nanoampere currents a dominant pole at ``out`` would need 1 to 4 pF a
+    pixel. A Miller capacitor from ``out`` to ``det``, a PMOS of 8 um by 4 um
+    in accumulation (about a quarter of a picofarad), splits the poles, and
+    its size is set by the common-mode loop of the eight pixels.
+
+Lead capacitor on the mirror line
+    When all eight detectors move together the loop closes through MPS and
+    the shared mirror, whose pole (5.5 uS on about 3.1 pF of mirror-line gate)
+    lies near the crossover at 15 to 20 nA. A MIM capacitor of 4 pF from
+    ``tail`` to ``mirror`` makes the mirror follow the tail above that pole,
+    which raised the common-mode margin over range from 28 to about 50 degrees
+    without moving the operating point. Its 2,000 um2 of MIM lie over the
+    shared half's devices, which widened the cell by 9.3 um.
+
+Anti-blooming clamp
+    Far over range ``int`` empties, ``det`` falls and the next frame lost
+    23 % of full scale. An NMOS from vdd to ``int``, gated by the injection
+    gate, holds ``int`` above ``det`` once the loop raises the gate, so the
+    loop stays in regulation. It is off in the linear range.
+
+Column bleed
+    With no static load the follower ends in weak inversion, where the column
+    still rises as n Vt ln t. With the follower's slope factor near 1.9 the
+    sample moved 5.4 mV between 450 and 500 ns, over the 5 mV limit. A bleed
+    of 320 nA in each ``column_discharge``, on a bias line from the shared
+    half, holds the follower current at the sample. It conducts only while a
+    follower drives the column, about 7 nW a pixel over the frame at 1.8 V,
+    but it raises the read part of the noise from 177 e to 419 e (review
+    finding LR3), and its bias line needs 7 pF of decoupling against the
+    column kicks.
+
+Low-threshold select
+    The select is a transmission gate of low-threshold devices. With the
+    standard pair neither device opens near 0.8 to 1 V at 1.62 V and 0 C, and
+    the linear swing at ss_cold was 68 mV.
+
+Body-tied follower
+    The follower is an NMOS in an isolated p-well inside a deep n-well, with
+    its body tied to its source, so its gain is 0.98 where a follower with its
+    body at ground would lose the body effect's share of the swing.
+
+Start-up
+    The published circuit gives no start-up behaviour. No start-up aid was
+    added here. After the supply ramp the charge of the Miller capacitor holds
+    ``out`` low until the photocurrent takes it off ``det``, so the first two
+    frames are short and the row is usable from the third frame. The three
+    remedies that were tried are recorded in the design notes.
+
+Verification
+------------
+
+``make test`` runs the unit tests of the measurement code and the model's own
+bench, draws the layout, and runs ``signoff run`` on ``signoff/row.toml``
+(kind models, the locked rows and the project's own) and ``signoff/core.toml``
+(kind analog, the drawn core). Three planted faults are run on copies of the
+project: the Miller capacitor of ``sbdi_half`` returned to ``tail`` in both
+its schematic and its layout script, which ``loop_stability`` must catch;
+pixel 5's mirror gate taken from the bleed line in ``sbdi_row``, which only
+``model_agreement`` sees among the block runs; and pixel 1 left off the
+mirror line in the core's layout, which LVS must catch. The records too long
+for CI are make targets: ``make transfer`` (the model's transfer from 0 to
+6 nA at every corner, doc/records), ``make noise-power`` (the noise against
+power at tt, doc/records) and ``make crossings`` (each block's shortest bench
+at the corner crossings).
+
+The plots are made by ``python3 doc/figures/plots.py`` from the outputs of
+``signoff run signoff/row.toml`` and the noise record, and the layout picture
+by ``$PYTHON_EXE doc/figures/core_layout.py`` after ``make layout``.

@@ -39,22 +39,24 @@ run on 2026-12-22 over the five corners of the specification (tt; ss, 1.62 V,
 configuration simulates the five leaves as extracted from their layout
 (capacitance only), inside the schematic parents `sbdi_pixel` and `sbdi_row`,
 which keep the estimated loads of the row's global and clock lines. The core's
-row simulates the whole drawn core as extracted. The model is not built.
+row simulates the whole drawn core as extracted. The model agreement compares
+the real-number model, whose parameters come from block runs on the extracted
+leaves, with the row on the extracted leaves.
 
 | row | limit | tt | worst | where | netlist |
 |---|---|---|---|---|---|
 | injection efficiency, 1 to 5 nA | 0.95 min | 0.990 | 0.989 | ff_hot | extracted leaves |
 | injection efficiency at 1 nA (stretch) | 0.95 min | 0.977 | 0.975 | ff_hot | extracted leaves |
-| detector-bias spread, pooled variance | 36 mV^2 max | 0.76 mV^2 | | tt, 30 samples | extracted leaves |
+| detector-bias spread, pooled variance | 36 mV^2 max | 0.96 mV^2 | | tt, 30 samples | extracted leaves |
 | linear output swing | 0.8 V min | 0.98 V | 0.87 V | ss_cold | extracted leaves |
 | output INL | 1 % max | 0.29 % | 0.40 % | sf_cold | extracted leaves |
 | column settling, 500 to 550 ns | 5 mV max | 0.25 mV | 0.36 mV | ff_hot | extracted leaves |
-| input-referred noise | 400 e max | 1299 e, missed (out of reach) | | tt | extracted leaves |
+| input-referred noise | 400 e max | 1298 e, missed (out of reach) | | tt | extracted leaves |
 | power per pixel | 0.3 uW max | 0.258 uW | | tt | extracted leaves |
 | function error, typical | 2 % max | 0.50 % | | tt | extracted leaves |
 | function error, every corner | 2 % max | 0.50 % | 0.70 % | ff_hot | extracted leaves |
-| loop phase margin, 0.5 to 10 nA | 45 deg min | 64.4 deg | 63.7 deg | sf_cold | extracted leaves |
-| model agreement | 1 % max | not built | | | |
+| loop phase margin, 0.5 to 10 nA | 45 deg min | 65.0 deg | 64.3 deg | sf_cold | extracted leaves |
+| model agreement | 1 % max | 0.17 % | 0.35 % | ff_hot | model against extracted leaves |
 
 Rows of the project's own, from the same runs:
 
@@ -63,45 +65,54 @@ Rows of the project's own, from the same runs:
 | efficiency on 30 mismatch samples | 0.95 min | | 0.988 | tt, 30 samples | extracted leaves |
 | detector offset at 2.5 nA, vdet 0.42 V | +-1 mV | -0.28 mV | -0.52 mV | ff_hot | extracted leaves |
 | column settling, 450 or 550 ns | 5 mV max | 0.51 mV | 0.69 mV | ff_hot | extracted leaves |
-| common-mode loop phase margin | 45 deg min | 56.5 deg | 55.5 deg | fs_cold | extracted leaves |
+| common-mode loop phase margin | 45 deg min | 62.7 deg | 62.4 deg | ff_hot | extracted leaves |
 | shared mirror peaking | 1 dB max | 0 dB | 0 dB | every corner | extracted leaves |
-| over-range recovery | 1 % max | 0.13 % | 0.37 % | ff_hot | extracted leaves |
-| over-range neighbours | 1 % max | 0.07 % | 0.09 % | ff_hot | extracted leaves |
-| common-mode loop margin at 15 and 20 nA | 45 deg min | 29.1 deg | 28.5 deg, missed | fs_cold | extracted leaves |
+| over-range recovery | 1 % max | 0.17 % | 0.40 % | ff_hot | extracted leaves |
+| over-range neighbours | 1 % max | 0.07 % | 0.08 % | ff_hot | extracted leaves |
+| common-mode loop margin at 15 and 20 nA | 45 deg min | 50.3 deg | 49.2 deg | ff_hot | extracted leaves |
 | first frame after power-up, 0.625 nA | 1 % max | 15.3 % | 17.6 %, missed | ff_hot | extracted leaves |
-| first frame after power-up, 5 nA | 1 % max | 27.4 % | 30.8 %, missed | sf_cold | extracted leaves |
+| first frame after power-up, 5 nA | 1 % max | 28.7 % | 32.3 %, missed | sf_cold | extracted leaves |
 | core column settling, 450 or 550 ns (drawn core) | 5 mV max | 0.50 mV | 0.67 mV | ff_hot | extracted core |
 
 The drawn core (shared half, pixels 0 and 1, their column discharges and the
 row clock) has no DRC error in the kit's KLayout deck or in Magic's full rules,
-matches its schematic in LVS (36 devices, 11 ports) and covers 20,495 um2
-(253 um by 81 um). Its planted fault, pixel 1 left off the mirror line, is
-caught by LVS.
+matches its schematic in LVS (37 devices, 11 ports) and covers 21,247 um2
+(262 um by 81 um). Its planted fault, pixel 1 left off the mirror line, is
+caught by LVS. The row configuration carries two planted circuit faults: the
+Miller capacitor of `sbdi_half` returned to `tail` in its schematic and its
+layout script, caught by `loop_stability`, and pixel 5's mirror gate taken
+from the bleed line in `sbdi_row`, caught by `model_agreement`.
 
 Each block's shortest bench was also run at the corner crossings (ff and ss at
 70 C and 1.62 V, and the passives set against the transistors), and every row
 met at the corners is met there (design notes, Corner crossings).
 
-The first frame after power-up is not yet within 1 %; the row is usable from
+The first frame after power-up is not within 1 %; the row is usable from
 the third frame after the reset is released (design notes, Start-up after the
-supply ramp). Everything not met or not built yet is listed in
-`signoff/pending`.
+supply ramp). Everything not met is listed in `signoff/pending` with its best
+figure. The datasheet, `doc/datasheet.rst`, gives the pins, the operating
+conditions, the frame timing, these results with their curves, the noise
+against power and the changes from the published circuit.
 
 ![the drawn core](doc/figures/core_layout.png)
 
 ## Commands
 
 ```
-make            # the standard frame at tt, printing each column's signal
-make layout     # the five leaves and the core, drawn by Magic into build/layout
-make test       # the unit tests, the layout, then signoff run on every configuration in signoff/
-make crossings  # outside CI: each block's shortest bench at the corner crossings
+make              # the standard frame at tt, printing each column's signal
+make layout       # the five leaves and the core, drawn by Magic into build/layout
+make test         # the unit tests and the model's bench, the layout, then signoff run on every configuration in signoff/
+make crossings    # outside CI: each block's shortest bench at the corner crossings
+make transfer     # outside CI: the model's transfer from 0 to 6 nA at every corner, into doc/records
+make noise-power  # outside CI: noise and power at tt against ibias, into doc/records
 ```
 
-`make` needs `PDK_ROOT` (with sky130A), ngspice, tclsh, Magic and signoff on
-the path. `.ci/run` installs the Debian packages that the project uses and
-runs `make test`. The picture of the core is made by
-`$PYTHON_EXE doc/figures/core_layout.py` after `make layout`.
+`make` needs `PDK_ROOT` (with sky130A), ngspice, tclsh, Magic, Icarus Verilog
+(iverilog and vvp) and signoff on the path. `.ci/run` installs the Debian
+packages that the project uses and runs `make test`. The datasheet's plots are
+made by `python3 doc/figures/plots.py` (matplotlib and numpy) from the outputs
+of `signoff run signoff/row.toml` and the noise record, and the picture of the
+core by `$PYTHON_EXE doc/figures/core_layout.py` after `make layout`.
 
 ## Sign-off
 
@@ -120,8 +131,9 @@ is listed in `signoff/pending`.
 | `cells/` | the blocks as SPICE subcircuits, leaves and parents |
 | `layout/` | a Magic script for each leaf and one that places the core |
 | `benches/` | ngspice decks, one a row or group of rows |
-| `tools/` | Tcl measurement code that the benches call after each run |
+| `model/` | the real-number SystemVerilog model of the row, the standard frame's clocks and the model's own bench |
+| `tools/` | Tcl measurement code that the benches call after each run, the model bench's command and the record scripts |
 | `tests/` | tcltest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration with the passives set against the transistors, for `make crossings` |
-| `doc/` | the design review, the design notes, the noise attempt records and the core picture |
+| `doc/` | the datasheet, the design review, the design notes, the noise attempt records, the plots and their script, and the records of the make targets in `doc/records/` |
