@@ -169,14 +169,22 @@ module sbdi_row (
         return f;
     endfunction
 
-    function automatic real capacitance_at(real v);
+    function automatic real table_value(grid_t grid, int k);
+        case (grid)
+            CAPACITANCE_GRID: return capacitance[k];
+            default:          return transfer_sample[k];
+        endcase
+    endfunction
+
+    // a one-dimensional table at x, linear between its points
+    function automatic real interpolate(grid_t grid, int points, real x, bit extrapolate);
         int k;
         real f;
-        if (capacitance_points < 2)
-            return capacitance[0];
-        k = segment(CAPACITANCE_GRID, capacitance_points, v);
-        f = fraction(CAPACITANCE_GRID, k, v, 0);
-        return capacitance[k] + f * (capacitance[k + 1] - capacitance[k]);
+        if (points < 2)
+            return table_value(grid, 0);
+        k = segment(grid, points, x);
+        f = fraction(grid, k, x, extrapolate);
+        return table_value(grid, k) + f * (table_value(grid, k + 1) - table_value(grid, k));
     endfunction
 
     // injected current, bilinear in photocurrent and level, held at the tables' edges
@@ -198,17 +206,6 @@ module sbdi_row (
         return low + f * (high - low);
     endfunction
 
-    // the transfer is extrapolated along its end segments, since a reset level can lie just above the table
-    function automatic real transfer(real v);
-        int k;
-        real f;
-        if (transfer_points < 2)
-            return transfer_sample[0];
-        k = segment(TRANSFER_GRID, transfer_points, v);
-        f = fraction(TRANSFER_GRID, k, v, 1);
-        return transfer_sample[k] + f * (transfer_sample[k + 1] - transfer_sample[k]);
-    endfunction
-
     // the row
 
     initial begin
@@ -225,12 +222,13 @@ module sbdi_row (
                     integration[p] = supply;
                 else if (rst_b === 1'b1 && integration[p] == integration[p])
                     integration[p] -= injected(photocurrent(p), integration[p]) * STEP * 1.0e-9
-                                      / capacitance_at(integration[p]);
+                                      / interpolate(CAPACITANCE_GRID, capacitance_points, integration[p], 0);
 
+                // the transfer is extrapolated along its end segments, since a reset level can lie just above the table
                 if (dyrst === 1'b1)
                     drive(p, 0.0);
                 else if (sel === 1'b1)
-                    drive(p, transfer(integration[p]));
+                    drive(p, interpolate(TRANSFER_GRID, transfer_points, integration[p], 1));
             end
         end
     end

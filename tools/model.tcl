@@ -12,9 +12,8 @@ namespace eval model {
 # text of the model's parameter file.
 proc model::parameters {folder} {
     variable pixel_levels
-    set read [list apply {{folder name} {measure::read_table [file join $folder $name]}} $folder]
 
-    set capacitance [{*}$read model_capacitance.txt]
+    set capacitance [measure::read_table [file join $folder model_capacitance.txt]]
     set levels [measure::column $capacitance level]
     set values [measure::column $capacitance capacitance]
     foreach value $values {
@@ -33,7 +32,7 @@ proc model::parameters {folder} {
     set rows {}
     set supply {}
     for {set k 0} {$k < $pixel_levels} {incr k} {
-        set table [{*}$read model_pixel_$k.txt]
+        set table [measure::read_table [file join $folder model_pixel_$k.txt]]
         set lights [measure::column $table v-sweep]
         set currents [measure::column $table i(vint)]
         set hold [measure::column $table v(hold)]
@@ -68,7 +67,7 @@ proc model::parameters {folder} {
         append text [join [lmap value $row {format %.6g $value}]] \n
     }
 
-    set transfer [{*}$read model_transfer.txt]
+    set transfer [measure::read_table [file join $folder model_transfer.txt]]
     set levels [measure::column $transfer held]
     set samples [measure::column $transfer sampled]
     append text "transfer [llength $levels]\n"
@@ -135,14 +134,19 @@ proc model::ngspice {folder name body} {
     return $text
 }
 
-proc model::icarus {folder parameters photocurrents} {
+proc model::compile {folder} {
     variable root
     set program [file join $folder model.vvp]
     set sources [lmap name {standard_frame sbdi_row sbdi_row_frame} {file join $root model $name.sv}]
     if {[catch {exec iverilog -g2012 -o $program {*}$sources 2>@1} message]} {
         error "model: iverilog failed: $message"
     }
-    set samples [file join $folder model_frame.txt]
+    return $program
+}
+
+# one standard frame of the compiled model, eight photocurrents; returns the file of column samples
+proc model::frame {program parameters photocurrents} {
+    set samples [file join [file dirname $program] model_frame.txt]
     file delete $samples
     set arguments [list +sbdi_row_parameters=$parameters +samples=$samples]
     set pixel 0
@@ -189,7 +193,7 @@ proc model::main {} {
     }
     set row [post::table model_row.txt]
 
-    set samples [icarus $folder $parameters [post::pixels $row photocurrent]]
+    set samples [frame [compile $folder] $parameters [post::pixels $row photocurrent]]
     set model [measure::read_table $samples]
     lassign [agreement $row $model] error where
     post::figure error_pct $error

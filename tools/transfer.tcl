@@ -13,11 +13,12 @@ namespace eval transfer {
 # Runs the model over as many standard frames as it takes to read each
 # photocurrent once and returns the correlated signals in the same order.
 proc transfer::curve {parameters folder currents} {
+    set program [model::compile $folder]
     set signals {}
     for {set first 0} {$first < [llength $currents]} {incr first 8} {
         set group [lrange $currents $first [expr {$first + 7}]]
         set padded [concat $group [lrepeat [expr {8 - [llength $group]}] 0.0]]
-        set table [measure::read_table [model::icarus $folder $parameters $padded]]
+        set table [measure::read_table [model::frame $program $parameters $padded]]
         set last [expr {[llength $group] - 1}]
         foreach reset [lrange [post::pixels $table reset_level] 0 $last] \
                 signal [lrange [post::pixels $table signal_level] 0 $last] {
