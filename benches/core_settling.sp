@@ -11,9 +11,11 @@ Vcom com 0 {vdet_bias}
 * the core's tail feeds five of the row's eleven units, so ibias is 5/11 of 20 nA
 * the column bleeds hang on ibias too, so the bleed diode is topped up to its row current of 20 nA
 Ibias ibias 0 9.0909n
+Vclr clr_src 0 {vdd}
+Rclr clr_src clr_b 500
 Ibleed 0 xcore.bleed 10.9091n
 
-Xcore vdd 0 ibias vdet det0 det1 col0 col1 rst_b sel dyrst sbdi_core
+Xcore vdd 0 ibias vdet det0 det1 col0 col1 rst_b sel dyrst clr_b sbdi_core
 Xd0 det0 com detector iph={photocurrent}
 Xd1 det1 com detector iph={photocurrent}
 Ccol0 col0 0 1p

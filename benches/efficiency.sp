@@ -8,12 +8,14 @@ Vdetsrc vdet_src 0 {vdet_bias}
 Rdet vdet_src vdet 500
 Vcom com 0 {vdet_bias}
 Ibias ibias 0 20n
+Vclr clr_src 0 {vdd}
+Rclr clr_src clr_b 500
 Vrst rst_b 0 {vdd}
 Vsel sel 0 0
 Vdyrst dyrst 0 0
 
 Xrow vdd 0 ibias vdet det0 det1 det2 det3 det4 det5 det6 det7
-+ col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst sbdi_row
++ col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst clr_b sbdi_row
 Ccol0 col0 0 1p
 Ccol1 col1 0 1p
 Ccol2 col2 0 1p

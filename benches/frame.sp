@@ -9,9 +9,11 @@ Vdetsrc vdet_src 0 {vdet_bias}
 Rdet vdet_src vdet 500
 Vcom com 0 {vdet_bias}
 Ibias ibias 0 {ibias_current}
+Vclr clr_src 0 {vdd}
+Rclr clr_src clr_b 500
 
 Xrow vdd 0 ibias vdet det0 det1 det2 det3 det4 det5 det6 det7
-+ col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst sbdi_row
++ col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst clr_b sbdi_row
 Xd0 det0 com detector iph=0
 Xd1 det1 com detector iph=0.625n
 Xd2 det2 com detector iph=1.25n

@@ -12,12 +12,16 @@ Vdetsrc vdet_src 0 {vdet_bias}
 Rdet vdet_src vdet 500
 Vcom com 0 {vdet_bias}
 Ibias ibias 0 {ibias_current}
+Vclr clr_src 0 {vdd}
+Rclr clr_src clr_b 500
+Vclr_n clr_n_src 0 0
+Rclr_n clr_n_src clr 500
 Vrst rst_b 0 {vdd}
 Vsel sel 0 0
 Vsel_b sel_b 0 {vdd}
 
-Xshared vdd 0 ibias vdet tail mirror bleed sbdi_shared
-Xpix vdd 0 det tail mirror col rst_b sel sel_b sbdi_pixel
+Xshared vdd 0 ibias vdet tail mirror bleed preset clr clr_b sbdi_shared
+Xpix vdd 0 det tail mirror col rst_b sel sel_b vdet preset clr clr_b sbdi_pixel
 Ccol col 0 1p
 Vlight light 0 0
 Gph det com light 0 1n

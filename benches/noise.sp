@@ -10,12 +10,14 @@ Vdetsrc vdet_src 0 {vdet_bias}
 Rdet vdet_src vdet 500
 Vcom com 0 {vdet_bias}
 Ibias ibias 0 {ibias_current}
+Vclr clr_src 0 {vdd}
+Rclr clr_src clr_b 500
 Vrst rst_b 0 {vdd}
 Vsel sel 0 0
 Vdyrst dyrst 0 0
 
 Xrow vdd 0 ibias vdet det0 det1 det2 det3 det4 det5 det6 det7
-+ col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst sbdi_row
++ col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst clr_b sbdi_row
 Ilight det0 com dc {photocurrent} ac 0
 Xd0 det0 com detector iph=0 shunt_noise=0
 Xd1 det1 com detector iph={photocurrent} shunt_noise=0

@@ -2,17 +2,24 @@ first frames after power-up, pixels at 0.625 and 5 nA
 .include ../cells/sbdi_row.spice
 .include detectors.inc
 .include standard_frame.inc
-.param vdet_bias=0.42 frame_start=18u ramp=10u
+.param vdet_bias=0.42 ramp=10u
 
-* supply ramped with the bias current already sunk, reset held 10 us past the ramp
+* the clear is held 2 us past the ramp and at least 12 us from its start, and released 8 us
+* before the first release of rst_b, which for a 10 us ramp is 10 us after the ramp
+.param clear_end={max(ramp + 2u, 12u)} frame_start={clear_end + 6u}
+.csparam frame_start={frame_start}
+
+* supply ramped with the bias current already sunk, clr_b and rst_b low from the start
 Vdd vdd 0 PWL(0 0 {ramp} {vdd})
+Vclr clr_src 0 PWL(0 0 {clear_end} 0 {clear_end + 5n} {vdd})
+Rclr clr_src clr_b 500
 Vdetsrc vdet_src 0 {vdet_bias}
 Rdet vdet_src vdet 500
 Vcom com 0 {vdet_bias}
 Ibias ibias 0 20n
 
 Xrow vdd 0 ibias vdet det0 det1 det2 det3 det4 det5 det6 det7
-+ col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst sbdi_row
++ col0 col1 col2 col3 col4 col5 col6 col7 rst_b sel dyrst clr_b sbdi_row
 Xd0 det0 com detector iph=0.625n
 Xd1 det1 com detector iph=5n
 Xd2 det2 com detector iph=0.625n
@@ -39,18 +46,19 @@ echo "op_mirror = $&v(xrow.mirror1)"
 echo "op_out = $&v(xrow.xpix0.out)"
 echo "op_det = $&v(det0)"
 
-tran 20n 300.2u
+let stop = frame_start + 282.2e-6
+tran 20n $&stop
 let first = vector(8)
 let third = vector(8)
 let n = 0
 while n < 8
-  let reset_at = 21u
-  let signal_at = 100u
+  let reset_at = frame_start + 3e-6
+  let signal_at = frame_start + 82e-6
   meas tran reset_level find v(col{$&n}) at=$&reset_at
   meas tran signal_level find v(col{$&n}) at=$&signal_at
   let first[n] = reset_level - signal_level
-  let reset_at = 221u
-  let signal_at = 300u
+  let reset_at = frame_start + 203e-6
+  let signal_at = frame_start + 282e-6
   meas tran reset_level find v(col{$&n}) at=$&reset_at
   meas tran signal_level find v(col{$&n}) at=$&signal_at
   let third[n] = reset_level - signal_level
