@@ -5,7 +5,8 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 .PHONY: frame test unit signoff tools layout crossings transfer noise-power
 
-frame: tools
+# every target that simulates builds the layouts first, since the row benches run on the extracted leaves
+frame: tools layout
 	$(SIGNOFF) sim signoff/row.toml frame --corner tt
 	@grep -h 'signal[0-7]_mv\|error_pct\|power_uw' build/signoff/row.sim.frame/spec/frame/tt/post.log
 
@@ -37,7 +38,7 @@ CROSSING_BENCHES := efficiency loop mirror swing frame
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 
-build/crossings/%.log: tools
+build/crossings/%.log: tools layout
 	@mkdir -p build/crossings
 	@status=0; \
 	for run in "signoff/row.toml --corner ff_hot --at vdd=1.62" "signoff/row.toml --corner ss_cold --at temp=70" \
@@ -60,7 +61,7 @@ NOISE_POWER_NA := 10 14 20 28 40 56 80
 
 # signoff sim exits non-zero whenever a row misses, as the noise row always does, so its status
 # is ignored and tools/noise_power.tcl fails on any point without a complete post log
-noise-power: tools
+noise-power: tools layout
 	@rm -rf build/noise_power
 	@mkdir -p build/noise_power doc/records
 	@at=$$(printf '%sn,' $(NOISE_POWER_NA)); at=$${at%,}; \
@@ -82,7 +83,7 @@ comma := ,
 space := $(subst ,, )
 
 # a missed agreement row still leaves its parameters, and the curve is recorded all the same
-transfer: tools
+transfer: tools layout
 	@rm -rf build/transfer
 	@mkdir -p build/transfer doc/records
 	-$(SIGNOFF) sim signoff/row.toml model --corner $(subst $(space),$(comma),$(TRANSFER_CORNERS)) \

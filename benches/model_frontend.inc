@@ -11,7 +11,9 @@ Vrst rst_b 0 {vdd}
 
 * read path: int held at one level a read, column discharged, bleed on the row's 320 nA
 Xread vdd 0 det gate int col rst_b sel sel_b sbdi_frontend
-Xclock vdd 0 sel sel_b row_clock
+Xclock vdd 0 sel sel_b clr_b clr row_clock
+Vclr clr_src 0 {vdd}
+Rclr clr_src clr_b 500
 Xdis 0 col dyrst bleed column_discharge
 Ccol col 0 1p
 Ibleed vdd bleed 320n

@@ -24,8 +24,8 @@ Xd0 det0 com detector iph=0.625n
 Xd1 det1 com detector iph=5n
 Xd2 det2 com detector iph=0.625n
 Xd3 det3 com detector iph=5n
-Xd4 det4 com detector iph=0.625n
-Xd5 det5 com detector iph=5n
+Xd4 det4 com detector iph=1.25n
+Xd5 det5 com detector iph=2n
 Xd6 det6 com detector iph=0.625n
 Xd7 det7 com detector iph=5n
 Ccol0 col0 0 1p
@@ -67,7 +67,7 @@ end
 setplot new
 let pixel = vector(8)
 let photocurrent = vector(8)
-compose photocurrent values 0.625e-9 5e-9 0.625e-9 5e-9 0.625e-9 5e-9 0.625e-9 5e-9
+compose photocurrent values 0.625e-9 5e-9 0.625e-9 5e-9 1.25e-9 2e-9 0.625e-9 5e-9
 let first_frame = tran1.first
 let third_frame = tran1.third
 wrdata startup.txt photocurrent first_frame third_frame

@@ -8,11 +8,14 @@
 // and each column is the read transfer T(v) while sel is high, 0 while dyrst
 // is high, and holds otherwise. C, I_dark, eta, T and V_dd are tables that
 // the block runs write, read from the file named by +sbdi_row_parameters=.
+// The model starts in the settled state to which the power-up clear brings
+// the row, so clr_b has no effect on it.
 module sbdi_row (
     input  real  iph0, iph1, iph2, iph3, iph4, iph5, iph6, iph7,
     input  logic rst_b,
     input  logic sel,
     input  logic dyrst,
+    input  logic clr_b,
     output real  col0, col1, col2, col3, col4, col5, col6, col7
 );
     localparam int PIXELS = 8;

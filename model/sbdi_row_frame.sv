@@ -7,6 +7,7 @@ module sbdi_row_frame;
     real col [8];
     real reset_level [8];
     logic rst_b, sel, dyrst;
+    logic clr_b = 1'b1;
     string path;
     int file;
 
@@ -14,7 +15,7 @@ module sbdi_row_frame;
     sbdi_row row (
         .iph0(iph[0]), .iph1(iph[1]), .iph2(iph[2]), .iph3(iph[3]),
         .iph4(iph[4]), .iph5(iph[5]), .iph6(iph[6]), .iph7(iph[7]),
-        .rst_b(rst_b), .sel(sel), .dyrst(dyrst),
+        .rst_b(rst_b), .sel(sel), .dyrst(dyrst), .clr_b(clr_b),
         .col0(col[0]), .col1(col[1]), .col2(col[2]), .col3(col[3]),
         .col4(col[4]), .col5(col[5]), .col6(col[6]), .col7(col[7])
     );

@@ -378,6 +378,69 @@ test window_charge-2.6 {nan in the psd} -body {
     measure::window_charge {1 10 100} {1e-24 nan 1e-24} 80e-6
 } -returnCodes error -match glob -result {*not finite*}
 
+# band_charge
+
+test band_charge-1.1 {white noise far below 1/T integrates as T^2 S} -body {
+    # sinc^2 is 1 to within 0.2 % up to 10 Hz with an 80 us window
+    set window 80e-6
+    set freqs [logspace 1 1e8 20]
+    set psd [lrepeat [llength $freqs] 1e-24]
+    near [measure::band_charge $freqs $psd $window 1 10] [expr {$window * sqrt(9 * 1e-24)}] 0.003
+} -result ok
+
+test band_charge-1.2 {white noise far above 1/T integrates as S / (2 pi^2 f^2)} -body {
+    set freqs [logspace 1 1e8 20]
+    set psd [lrepeat [llength $freqs] 1e-24]
+    set expected [expr {sqrt(1e-24 / (2 * $pi * $pi) * (1 / 2e6 - 1 / 2e7))}]
+    near [measure::band_charge $freqs $psd 80e-6 2e6 2e7] $expected 0.001
+} -result ok
+
+test band_charge-1.3 {1/f noise far below 1/T integrates as K T^2 ln(f2 / f1)} -body {
+    set window 80e-6
+    set k 1e-20
+    set freqs [logspace 1 1e8 20]
+    set psd {}
+    foreach f $freqs {
+        lappend psd [expr {$k / $f}]
+    }
+    near [measure::band_charge $freqs $psd $window 1 100] [expr {$window * sqrt($k * log(100))}] 0.003
+} -result ok
+
+test band_charge-1.4 {decades and the tail add up to the whole charge} -body {
+    set window 80e-6
+    set freqs [logspace 1 1e8 20]
+    set psd {}
+    foreach f $freqs {
+        lappend psd [expr {1e-24 + 1e-20 / $f}]
+    }
+    set sum 0.0
+    foreach from {1 10 100 1e3 1e4 1e5 1e6 1e7} {
+        set sum [expr {$sum + [measure::band_charge $freqs $psd $window $from [expr {10 * $from}]] ** 2}]
+    }
+    set tail [expr {[lindex $psd end] / (2 * $pi * $pi * 1e8)}]
+    near [expr {$sum + $tail}] [expr {[measure::window_charge $freqs $psd $window] ** 2}] 1e-9
+} -result ok
+
+test band_charge-2.1 {band reaching below the sweep} -body {
+    measure::band_charge [logspace 1 1e8 20] [lrepeat 161 1e-24] 80e-6 0.5 10
+} -returnCodes error -match glob -result {*band from 0.5 Hz to 10.0 Hz lies outside the sweep*}
+
+test band_charge-2.2 {band reaching above the sweep} -body {
+    measure::band_charge [logspace 1 1e8 20] [lrepeat 161 1e-24] 80e-6 1e7 1e9
+} -returnCodes error -match glob -result {*lies outside the sweep*}
+
+test band_charge-2.3 {band with its ends swapped} -body {
+    measure::band_charge [logspace 1 1e8 20] [lrepeat 161 1e-24] 80e-6 100 10
+} -returnCodes error -match glob -result {*band from 100.0 Hz to 10.0 Hz is empty}
+
+test band_charge-2.4 {band end that is not a number} -body {
+    measure::band_charge [logspace 1 1e8 20] [lrepeat 161 1e-24] 80e-6 1 ten
+} -returnCodes error -match glob -result {*to is not a number: "ten"}
+
+test band_charge-2.5 {nan in the psd} -body {
+    measure::band_charge {1 10 100} {1e-24 nan 1e-24} 80e-6 1 10
+} -returnCodes error -match glob -result {*not finite*}
+
 # phase_margin
 
 proc poles {freqs gain args} {

@@ -216,7 +216,7 @@ test noise-1.1 {white noise at 27 C} -body {
             [figure $run amplifier_e 1000.0 0.005] [figure $run reset_e $reset] \
             [figure $run read_e $read] [figure $run input_e $input 0.005] \
             [expr {abs($reset - 284.1) < 0.1}]
-} -result {0 {amplifier_e reset_e read_e input_e} ok ok ok ok 1}
+} -result {0 {amplifier_e reset_e read_e input_e amplifier_decade_1hz_e amplifier_decade_10hz_e amplifier_decade_100hz_e amplifier_decade_1khz_e amplifier_decade_10khz_e amplifier_decade_100khz_e amplifier_decade_1mhz_e amplifier_decade_10mhz_e amplifier_below_100hz_e correlated_double_read_e} ok ok ok ok 1}
 
 test noise-1.2 {white noise at -40 C} -body {
     set run [post noise noise/white -40]
@@ -225,6 +225,23 @@ test noise-1.2 {white noise at -40 C} -body {
             [figure $run amplifier_e 1000.0 0.005] [figure $run reset_e $reset] \
             [figure $run read_e $read] [figure $run input_e $input 0.005]
 } -result {0 ok ok ok ok}
+
+# White noise S with S T / 2 = (1000 e)^2 gives T sqrt(S (f2 - f1)) far below 1/T,
+# 37.9 e from 1 to 10 Hz and 125.9 e from 1 to 100 Hz.
+test noise-1.3 {white noise by decade} -body {
+    set run [post noise noise/white 27]
+    set window 80e-6
+    set density [expr {2.0 * 1000.0 ** 2 / $window}]
+    lassign [noise_expected 27] reset read input
+    set decades 0.0
+    foreach name {1hz 10hz 100hz 1khz 10khz 100khz 1mhz 10mhz} {
+        set decades [expr {$decades + [dict get $run figures amplifier_decade_${name}_e] ** 2}]
+    }
+    list [figure $run amplifier_decade_1hz_e [expr {$window * sqrt(9 * $density)}] 0.005] \
+            [figure $run amplifier_below_100hz_e [expr {$window * sqrt(99 * $density)}] 0.005] \
+            [expr {$decades < 1000.0 ** 2 && $decades > 0.99 * 1000.0 ** 2}] \
+            [figure $run correlated_double_read_e [expr {sqrt(1000.0 ** 2 + 2 * $read ** 2)}] 0.005]
+} -result {ok ok 1 ok}
 
 test noise-2.1 {missing parts file} -body {
     fails [post noise noise/missing_file 27] {*no such file:*noise_parts.txt*}
@@ -326,19 +343,21 @@ test overrange-2.3 {last line cut short} -body {
 # Third frames at 95 % of the integrated charge, first frames 0.1 mV off
 # except where the case names a larger error.
 
-test startup-1.1 {worst low pixel 0, worst high pixel 3} -body {
+test startup-1.1 {worst low pixel 0, worst middle pixel 5, worst high pixel 3} -body {
     set run [post startup startup/first]
     list [dict get $run code] [names $run] \
             [figure $run low_error_pct [expr {100 * 0.02 / 0.8}]] \
+            [figure $run mid_error_pct [expr {100 * 0.001 / 0.8}]] \
             [figure $run high_error_pct [expr {100 * 0.004 / 0.8}]] [dict get $run notes]
-} -result {0 {low_error_pct high_error_pct} ok ok {{worst first-frame error at 0.625 nA at pixel 0} {worst first-frame error at 5.0 nA at pixel 3}}}
+} -result {0 {low_error_pct mid_error_pct high_error_pct} ok ok ok {{worst first-frame error at 0.625 nA at pixel 0} {worst first-frame error at 1.25 and 2.0 nA at pixel 5} {worst first-frame error at 5.0 nA at pixel 3}}}
 
-test startup-1.2 {worst low pixel 6, worst high pixel 7} -body {
+test startup-1.2 {worst low pixel 6, worst middle pixel 4, worst high pixel 7} -body {
     set run [post startup startup/last]
     list [dict get $run code] \
             [figure $run low_error_pct [expr {100 * 0.016 / 0.8}]] \
+            [figure $run mid_error_pct [expr {100 * 0.003 / 0.8}]] \
             [figure $run high_error_pct [expr {100 * 0.012 / 0.8}]] [dict get $run notes]
-} -result {0 ok ok {{worst first-frame error at 0.625 nA at pixel 6} {worst first-frame error at 5.0 nA at pixel 7}}}
+} -result {0 ok ok ok {{worst first-frame error at 0.625 nA at pixel 6} {worst first-frame error at 1.25 and 2.0 nA at pixel 4} {worst first-frame error at 5.0 nA at pixel 7}}}
 
 test startup-2.1 {missing file} -body {
     fails [post startup startup] {*no such file:*startup.txt*}
@@ -354,6 +373,10 @@ test startup-2.3 {word in a line} -body {
 
 test startup-2.4 {no pixel at the low current} -body {
     fails [post startup startup/high_only] {*no pixel at 0.625 nA*}
+} -result ok
+
+test startup-2.5 {no pixel in the middle of the range} -body {
+    fails [post startup startup/no_middle] {*no pixel at 1.25 nA*}
 } -result ok
 
 # loop

@@ -359,6 +359,32 @@ proc measure::worst {kind values labels} {
 # noise charge in a window
 
 proc measure::window_charge {freqs psd window} {
+    lassign [NoiseSpectrum $freqs $psd $window] freqs psd window
+    set total [BandIntegral $freqs $psd $window [lindex $freqs 0] [lindex $freqs end]]
+
+    # tail above the sweep
+    set pi [expr {acos(-1.0)}]
+    set fmax [lindex $freqs end]
+    set total [expr {$total + [lindex $psd end] / (2.0 * $pi * $pi * $fmax)}]
+    return [expr {sqrt($total)}]
+}
+
+# the part of that charge from one band of the sweep, with no tail
+proc measure::band_charge {freqs psd window from to} {
+    lassign [NoiseSpectrum $freqs $psd $window] freqs psd window
+    set from [Finite from $from]
+    set to [Finite to $to]
+    if {$from >= $to} {
+        Fail "band from $from Hz to $to Hz is empty"
+    }
+    if {$from < [lindex $freqs 0] || $to > [lindex $freqs end]} {
+        Fail "band from $from Hz to $to Hz lies outside the sweep,\
+                [lindex $freqs 0] Hz to [lindex $freqs end] Hz"
+    }
+    return [expr {sqrt([BandIntegral $freqs $psd $window $from $to])}]
+}
+
+proc measure::NoiseSpectrum {freqs psd window} {
     set freqs [Numbers freqs $freqs 2]
     set psd [Numbers psd $psd 2]
     SameLength freqs $freqs psd $psd
@@ -382,7 +408,11 @@ proc measure::window_charge {freqs psd window} {
         Fail "first frequency $first Hz is not below 0.1/window = [expr {0.1 / $window}] Hz,\
                 so the low-frequency part of the integral would be missing"
     }
+    return [list $freqs $psd $window]
+}
 
+# integral of psd |sin(pi f T) / (pi f)|^2 from one frequency to another within the sweep
+proc measure::BandIntegral {freqs psd window from to} {
     # Above 64 periods of the window the kernel is replaced by its mean,
     # 1/(2 pi^2 f^2). The edge is a whole number of periods, where the
     # leading error term of that average vanishes.
@@ -391,24 +421,24 @@ proc measure::window_charge {freqs psd window} {
     for {set index 0} {$index < [llength $freqs] - 1} {incr index} {
         set f1 [lindex $freqs $index]
         set f2 [lindex $freqs $index+1]
+        set low [expr {max($f1, $from)}]
+        set high [expr {min($f2, $to)}]
+        if {$low >= $high} {
+            continue
+        }
         set p1 [lindex $psd $index]
         set p2 [lindex $psd $index+1]
-        if {$f2 <= $edge} {
-            set part [SincIntegral $f1 $f2 $p1 $p2 $f1 $f2 $window]
-        } elseif {$f1 >= $edge} {
-            set part [MeanIntegral $f1 $f2 $p1 $p2 $f1 $f2]
+        if {$high <= $edge} {
+            set part [SincIntegral $f1 $f2 $p1 $p2 $low $high $window]
+        } elseif {$low >= $edge} {
+            set part [MeanIntegral $f1 $f2 $p1 $p2 $low $high]
         } else {
-            set part [expr {[SincIntegral $f1 $f2 $p1 $p2 $f1 $edge $window]
-                    + [MeanIntegral $f1 $f2 $p1 $p2 $edge $f2]}]
+            set part [expr {[SincIntegral $f1 $f2 $p1 $p2 $low $edge $window]
+                    + [MeanIntegral $f1 $f2 $p1 $p2 $edge $high]}]
         }
         set total [expr {$total + $part}]
     }
-
-    # tail above the sweep
-    set pi [expr {acos(-1.0)}]
-    set fmax [lindex $freqs end]
-    set total [expr {$total + [lindex $psd end] / (2.0 * $pi * $pi * $fmax)}]
-    return [expr {sqrt($total)}]
+    return $total
 }
 
 proc measure::PsdAt {f f1 f2 p1 p2} {

@@ -11,7 +11,8 @@ post::run {
     foreach density [measure::column $table onoise_spectrum] {
         lappend spectrum [expr {$density * $density}]
     }
-    set charge [measure::window_charge [measure::column $table frequency] $spectrum $window]
+    set frequencies [measure::column $table frequency]
+    set charge [measure::window_charge $frequencies $spectrum $window]
     set amplifier [expr {$charge / $electron}]
 
     set parts [post::table noise_parts.txt]
@@ -27,4 +28,15 @@ post::run {
     post::figure reset_e $reset
     post::figure read_e $read
     post::figure input_e [expr {sqrt($amplifier ** 2 + $reset ** 2 + $read ** 2)}]
+
+    # the amplifier part by decade of the sweep, which runs from 1 Hz to 100 MHz
+    foreach {from name} {1 1hz 10 10hz 100 100hz 1e3 1khz 1e4 10khz 1e5 100khz 1e6 1mhz 1e7 10mhz} {
+        set part [measure::band_charge $frequencies $spectrum $window $from [expr {10 * $from}]]
+        post::figure amplifier_decade_${name}_e [expr {$part / $electron}]
+    }
+    set flicker [measure::band_charge $frequencies $spectrum $window 1 100]
+    post::figure amplifier_below_100hz_e [expr {$flicker / $electron}]
+
+    # a correlated double read cancels the reset kTC and counts the read noise twice
+    post::figure correlated_double_read_e [expr {sqrt($amplifier ** 2 + 2 * $read ** 2)}]
 }

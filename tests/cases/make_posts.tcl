@@ -340,11 +340,11 @@ garble [file join $folder garbled] overrange.txt 8 " 7.0000000000e+00  3.7965000
 # startup
 
 # The design maps "pixel" to the first frame's error against the third in V.
-# Even pixels sit at 0.625 nA and odd ones at 5 nA, as in the bench.
+# The pixels sit at the bench's currents: 0.625 nA on 0, 2 and 6, 5 nA on 1, 3
+# and 7, 1.25 nA on 4 and 2 nA on 5.
 proc startup_tables {design} {
     set rows {}
-    for {set pixel 0} {$pixel < 8} {incr pixel} {
-        set current [expr {$pixel % 2 ? 5e-9 : 0.625e-9}]
+    foreach pixel {0 1 2 3 4 5 6 7} current {0.625e-9 5e-9 0.625e-9 5e-9 1.25e-9 2e-9 0.625e-9 5e-9} {
         set third [expr {$current * 80e-6 / 0.5e-12 * 0.95}]
         set error 0.0001
         if {[dict exists $design $pixel]} {
@@ -358,7 +358,7 @@ proc startup_tables {design} {
 set folder [file join $root startup]
 file delete -force $folder
 write_case [file join $folder first] [startup_tables {0 -0.02 3 0.004 6 -0.003 5 0.001}]
-set tables [startup_tables {6 0.016 0 -0.002 1 -0.0005 7 -0.012}]
+set tables [startup_tables {6 0.016 0 -0.002 1 -0.0005 7 -0.012 4 0.003}]
 write_case [file join $folder last] $tables
 write_case [file join $folder missing_column] [drop_column $tables startup.txt third_frame]
 write_case [file join $folder garbled] $tables
@@ -369,6 +369,14 @@ foreach row [lindex [dict get $tables startup.txt] 1] {
     lappend high_only $row
 }
 write_case [file join $folder high_only] [dict create startup.txt [list {pixel photocurrent first_frame third_frame} $high_only]]
+set no_middle {}
+foreach row [lindex [dict get $tables startup.txt] 1] {
+    if {[lindex $row 1] > 1e-9 && [lindex $row 1] < 3e-9} {
+        lset row 1 0.625e-9
+    }
+    lappend no_middle $row
+}
+write_case [file join $folder no_middle] [dict create startup.txt [list {pixel photocurrent first_frame third_frame} $no_middle]]
 
 # loop
 

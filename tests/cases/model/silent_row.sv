@@ -6,6 +6,7 @@ module sbdi_row (
     input  logic rst_b,
     input  logic sel,
     input  logic dyrst,
+    input  logic clr_b,
     output real  col0, col1, col2, col3, col4, col5, col6, col7
 );
     initial begin
