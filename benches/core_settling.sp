@@ -9,11 +9,11 @@ Rdet vdet_src vdet 500
 Vcom com 0 {vdet_bias}
 
 * the core's tail feeds five of the row's eleven units, so ibias is 5/11 of 20 nA
-* the column bleeds hang on ibias too, so the bleed diode is topped up to its row current of 20 nA
+* the column bleeds hang on ibias too, so the bleed diode is topped up to its row current of 80 nA
 Ibias ibias 0 9.0909n
 Vclr clr_src 0 {vdd}
 Rclr clr_src clr_b 500
-Ibleed 0 xcore.bleed 10.9091n
+Ibleed 0 xcore.bleed 43.6364n
 
 Xcore vdd 0 ibias vdet det0 det1 col0 col1 rst_b sel dyrst clr_b sbdi_core
 Xd0 det0 com detector iph={photocurrent}
@@ -37,11 +37,11 @@ Rsel sel_src sel 500
 set wr_vecnames
 set wr_singlescale
 
-* branch and bleed currents with column 0 held; the bleed reference mirrors ibias one to one
+* branch and bleed currents with column 0 held; the bleed reference mirrors ibias four to one
 alter rcolumn = 1
 op
 let bleed_na = -1e9 * i(vcolumn)
-let branch_na = 1e9 * (-i(vdd) - 2 * @ibias[dc]) / 5
+let branch_na = 1e9 * (-i(vdd) - 5 * @ibias[dc]) / 5
 echo "bleed_na = $&bleed_na"
 echo "branch_na = $&branch_na"
 echo "op_tail = $&v(xcore.tail)"

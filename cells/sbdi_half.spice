@@ -11,7 +11,7 @@ XMC det out det det sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=
 
 * power-up clear: det held at vdet and out at the preset level
 XSWD det clr vdet vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* transmission gate, with the pmos in the well of MP
+* transmission gate, the pmos in a small well of its own at tail
 * the low-threshold nmos alone barely opens for a preset near 1 V at 1.62 V and 0 C
 XSWN out clr preset vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSWP out clr_b preset tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -18,10 +18,11 @@ so there is no static column load.
     +-+----+-------+   tail   +---+------+     +---+------+
     | sbdi_shared  |==========| pixel 0  | ... | pixel 7  |
     | tail, MPS,   |  mirror  | half +   |     | half +   |
-    | MNS, shift   |==========| frontend |     | frontend |
-    +------+-------+          +---+------+     +---+------+
+    | MNS, shift,  |==========| frontend |     | frontend |
+    | preset       |  preset  |          |     |          |
+    +------+-------+==========+---+------+     +---+------+
            | bleed                |                |
-    rst_b, sel -> row_clock -> sel_b               |
+    rst_b, sel, clr_b -> row_clock -> sel_b, clr   |
     dyrst -------------> column_discharge (x8)     |
                                  col0   ...      col7
 
@@ -33,8 +34,12 @@ The loop holds ``det`` at ``vdet``, so the detector sees zero bias, and the
 charge integrated on ``int`` is read through the follower as a fall of the
 column level between a reset-level read and a signal read.
 
-The IP has no logic. Its clocks (``rst_b``, ``sel``, ``dyrst``) come from the
-host, so there is no synthesis flow and no timing sign-off.
+A power-up clear (``clr_b``, asserted low) holds every ``det`` at ``vdet``
+and every ``out`` at the level of a pixel at 0.625 nA while the supply comes
+up, so that the first frame after power-up is valid.
+
+The IP has no logic. Its clocks (``rst_b``, ``sel``, ``dyrst``) and the clear
+come from the host, so there is no synthesis flow and no timing sign-off.
 
 Blocks
 ------
@@ -50,11 +55,15 @@ Blocks
      - bias diode for ``ibias``, tail source for eleven units of 80 nA,
        reference input MPS (three units) with its gate on ``vdet``, mirror
        MNS and MD with a diode level shift, lead capacitor of 4 pF from
-       ``tail`` to ``mirror``, bias of the column bleeds
+       ``tail`` to ``mirror``, bias of the column bleeds; for the clear, the
+       preset (a replica of the injection device and a follower), a switch
+       from x to ``mirror`` and a boost of the bleed bias
    * - ``sbdi_half``
      - 8
      - input MP (gate ``det``, source ``tail``), mirror device MN (gate
-       ``mirror``), Miller capacitor from ``out`` to ``det``
+       ``mirror``), Miller capacitor from ``out`` to ``det``; for the clear,
+       a switch from ``det`` to ``vdet`` and a transmission gate from ``out``
+       to ``preset``
    * - ``sbdi_frontend``
      - 8
      - injection device, anti-blooming clamp, 0.5 pF MIM capacitor, PMOS
@@ -64,7 +73,7 @@ Blocks
      - discharge device on ``dyrst``, column bleed of 320 nA
    * - ``row_clock``
      - 1
-     - inverter that makes ``sel_b``
+     - inverters that make ``sel_b`` and ``clr``
 
 The subcircuits are in ``cells/``, one block a file, with ``sbdi_pixel`` and
 ``sbdi_row`` as parents. ``sbdi_row`` is the IP.
@@ -107,6 +116,10 @@ Pins
    * - ``dyrst``
      - input, clock
      - column discharge, asserted high; must not overlap ``sel``
+   * - ``clr_b``
+     - input
+     - power-up clear, asserted low while the supply comes up (Power-up
+       below); held high in every frame
 
 Operating conditions
 --------------------
@@ -175,6 +188,62 @@ host (correlated read).
 
 ``dyrst`` and ``sel`` must never overlap, because a follower that fights the
 discharge device draws tens of microamperes.
+
+Power-up
+~~~~~~~~
+
+``clr_b`` and ``rst_b`` are held low from the start of the supply ramp. While
+``clr_b`` is low, every ``det`` is held at ``vdet``, every ``out`` at the
+preset level, and the shared bias lines are driven harder, so that the row is
+settled when the clear lets go. The times below count from the start of the
+ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+     - Signals
+   * - supply ramp
+     - 0 to t_ramp
+     - ``clr_b`` and ``rst_b`` low, ``ibias`` sunk
+   * - clear
+     - until t_ramp + 2 us, and at least until 12 us
+     - ``clr_b`` low, ``rst_b`` low
+   * - settling
+     - 8 us or more
+     - ``clr_b`` high, ``rst_b`` low
+   * - first frame
+     - from the first release of ``rst_b``
+     - standard frame
+
+For a 10 us ramp the clear ends 2 us after the ramp and the first reset is
+released 10 us after it, which is the case of the start-up rows. A longer
+settling time leaves more margin in the middle of the range: at sf, 70 C,
+1.62 V and ``vdet`` = 0.5 V a pixel at 2 nA reads -0.85 % with 8 us and
+-0.51 % with 12 us (schematic). Breaking the timing costs more than 1 % of
+full scale in the first frame:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - First frame
+   * - ``rst_b`` high during the clear
+     - +2.5 % at 0.625 nA
+   * - clear released together with ``rst_b``
+     - -2.7 % at 5 nA, +4.0 % at 20 nA
+   * - 4 us from the clear's release to the reset's
+     - -1.0 % at 2.5 nA
+   * - clear released at the end of a 10 us ramp
+     - -1.35 % at 1.25 nA
+   * - no clear
+     - -25 % to -29 %, usable from the third frame
+   * - a 1 us pulse of ``clr_b`` low within a frame
+     - -8.4 % at 5 nA in that frame, the next frame within 0.01 %
+
+These figures are from runs of the ``startup`` deck on the schematic at tt
+made for the review of the clear (review finding CR3).
 
 Results
 -------
@@ -486,15 +555,33 @@ Start-up
 .. image:: figures/startup.png
 
 With the supply ramped from 0 to the corner's vdd in 10 us, ``ibias``
-already sunk and ``rst_b`` released 10 us after the ramp, the injection loops
-take tens of microseconds to regulate, and the first frame loses 12.4 % to
-17.6 % of full scale at 0.625 nA and 23.8 % to 32.3 % at 5 nA over the
-corners (``startup`` bench). The
-row is usable from the third frame after the reset is released, that is
-about 200 us after the supply ramp ends: at tt the third frame agrees with the
-fourth within 0.06 % of full scale (hand runs of the ``startup`` deck, design
-notes, Start-up after the supply ramp). A downward step of ``vdet`` by 50 mV,
-with the detector common following it, is recovered within the next frame.
+already sunk, the clear released 2 us and the reset 10 us after the ramp, the
+first frame agrees with the third within FIGURE_STARTUP_TEXT (``startup``
+bench, extracted leaves). Without the clear the first frame lost 12 % to
+32 % of full scale and the row was usable from the third frame. With a 1 ms
+ramp at tt the first frame is within FIGURE_SLOW_RAMP. A ramp as short as
+1 us needs the clear held 12 us from its start, and the first frame is then
+within 0.51 % (schematic).
+
+The clear places every ``out`` at the level of a pixel at 0.625 nA. A pixel
+at a larger current climbs to its own level at its photocurrent over the
+Miller capacitance, which is quickest at the top of the range, so the middle
+of the range (1.25 and 2 nA, own row) has the least margin. Below the range
+the first frame reads high, because a dark pixel's ``out`` starts above its
+level and falls only logarithmically: +1.3 % to +3.1 % of full scale at 0 nA
+over the corners and the ``vdet`` range, +1.65 % at 0.3125 nA and +2.5 % with
+an open detector; a dark pixel at ff_hot takes four frames to settle within
+1 mV (schematic, review finding CR4).
+
+A detector shorted to ground, or leaking to ground through less than about
+30 kOhm, during the clear pulls the ``vdet`` line and its own ``det`` down,
+and its input device then drives the preset line high. The other pixels lose
+12 % (0.625 nA) and 20 % (5 nA) of full scale in the first frame with a 1 kOhm
+short and 4.7 % in the second, as they did without the clear; a leak of
+100 kOhm costs 0.3 % (schematic, review finding CR1).
+
+A downward step of ``vdet`` by 50 mV, with the detector common following it,
+is recovered within the next frame.
 
 Real-number model
 -----------------
@@ -622,12 +709,17 @@ Body-tied follower
     its body tied to its source, so its gain is 0.98 where a follower with its
     body at ground would lose the body effect's share of the swing.
 
-Start-up
-    The published circuit gives no start-up behaviour. No start-up aid was
-    added here. After the supply ramp the charge of the Miller capacitor holds
-    ``out`` low until the photocurrent takes it off ``det``, so the first two
-    frames are short and the row is usable from the third frame. The three
-    remedies that were tried are recorded in the design notes.
+Power-up clear
+    The published circuit gives no start-up behaviour. After a supply ramp the
+    charge of the Miller capacitor held ``out`` low until the photocurrent took
+    it off ``det``, and the first two frames were lost. A clear input,
+    asserted while the supply comes up, holds ``det`` at ``vdet`` and ``out``
+    at a preset level made by a replica of the injection device at 0.625 nA,
+    and drives the mirror and bleed lines harder. It adds one pin, three
+    switches a pixel and fourteen devices at the row end, and draws current
+    only while it is asserted. The bias units on ``ibias`` were shortened from
+    4 um to 2 um so that the line settles within microseconds of a ramp, and
+    the bleed bias runs at 80 nA in place of 20 nA (13 nW a pixel).
 
 Verification
 ------------

@@ -12,7 +12,11 @@ saw the specification, the plan and a description of the changes but not the
 netlists. That review gave C1 to C4. The first landing was then read as a
 designer reads a design at review, with decks that the project does not hold,
 which gave LR1 to LR4, and the texts of the next pieces of work were read
-against the tools, which gave IR1 to IR5. The state column gives the result of the
+against the tools, which gave IR1 to IR5. The drawn core, the model and the
+datasheet were read in the same way, which gave LR5 to LR10. The power-up
+clear, a new input and new lines, was reviewed before it was drawn by a
+reviewer who had no part in it, with the schematic, the benches and the
+designer's figures, which gave CR1 to CR4. The state column gives the result of the
 ``signoff run signoff/row.toml`` and ``signoff run signoff/core.toml`` whose
 figures the README lists, with the row's leaves extracted from their layout.
 
@@ -203,16 +207,13 @@ figures the README lists, with the row's leaves extracted from their layout.
        and the charge of the Miller capacitor can leave ``det`` only through
        the photocurrent.
      - Blocks the loops' start-up
-     - No change adopted. Three remedies were tried (a sink on ``det``
-       during reset, ``out`` held at the shared level, the Miller capacitor
-       switched to ``vdet`` during reset); each disturbs normal frames or
-       leaves ``det`` lifted, and the bleed line is slow to settle as well
-       (design notes, Start-up after the supply ramp). The row is usable from
-       the third frame after release. A downward step of ``vdet`` with the
+     - Three remedies tried first each disturbed normal frames or left
+       ``det`` lifted. The power-up clear of LR5 closes it (design notes,
+       Start-up after the supply ramp). A downward step of ``vdet`` with the
        detector common is recovered within the next frame.
-     - ``startup`` bench, own rows ``startup_low`` and ``startup_high`` at
-       every corner
-     - Open, 15.3 % and 28.7 % at tt, 17.6 % and 32.3 % at worst
+     - ``startup`` bench, own rows ``startup_low``, ``startup_mid`` and
+       ``startup_high`` at every corner
+     - Closed by LR5
    * - LR2
      - The amplifier part of the noise is 1191 e at 0.26 uW a pixel, and even
        the whole 167 nA of a 0.3 uW pixel in the input device would leave
@@ -239,6 +240,119 @@ figures the README lists, with the row's leaves extracted from their layout.
        and the core decks), and the line sections are one subcircuit,
        ``global_line``, that the row and the loop and mirror benches share.
      - Reading the decks
+     - Closed
+   * - LR5
+     - Start-up still open on the drawn core: 28 to 30 % of full scale lost
+       at 2.5 nA in the first frame, a negative signal at 0.5 nA, ``det``
+       7 to 34 mV above ``vdet`` at the first reset-level read.
+     - Blocks the start-up rows and the release
+     - A power-up clear on a new input ``clr_b``: ``det`` held at ``vdet``
+       and ``out`` at a preset level of a pixel at 0.625 nA, x joined to the
+       mirror line, the bleed line boosted, and the ``ibias`` units halved in
+       length. Normal frames are unchanged (design notes, Power-up clear).
+     - ``startup`` bench, own rows ``startup_low``, ``startup_mid`` and
+       ``startup_high``; frame bench with and without the clear
+     - FIGURE_STARTUP
+   * - LR7
+     - The detector-bias spread rose from 0.76 to 0.96 mV^2 with the lead
+       capacitor, and the cause was not shown.
+     - Documentation
+     - Mismatch draws: on the schematic at the same 30 seeds the spread is
+       1.130 mV^2 with the capacitor, 0.985 mV^2 without it, and 1.130 mV^2
+       with the capacitor shrunk to 1 um by 1 um, which keeps the instance
+       and its place in the draw order but not its capacitance (design
+       notes, Spread after the lead capacitor).
+     - ``signoff sim signoff/row.toml spread --corner tt --schematic`` on the
+       three variants
+     - Closed
+   * - LR8
+     - The noise figure integrates from 1 Hz, flicker puts about half the
+       amplifier part below 100 Hz, and no document named the band or the
+       total for a correlated double read.
+     - Documentation
+     - The noise bench prints the amplifier part by decade and below 100 Hz,
+       and the total for a correlated double read (reset kTC cancelled, two
+       reads). The datasheet gives both readings; the row keeps one read
+       with kTC.
+     - ``noise`` bench, ``amplifier_decade_*_e``,
+       ``amplifier_below_100hz_e``, ``correlated_double_read_e``
+     - FIGURE_NOISE
+   * - LR9
+     - ``make`` fails on a fresh clone, because the ``frame`` target and the
+       other simulating targets outside CI do not build the layouts that the
+       row benches simulate.
+     - The README's main command fails
+     - Every target that simulates (``frame``, ``crossings``, ``transfer``,
+       ``noise-power``) depends on ``layout``.
+     - ``make`` on a fresh clone
+     - FIGURE_MAKE
+   * - LR10
+     - The datasheet stated ``vdet`` from 0.25 to 0.5 V with the offset within
+       1.4 mV, while at 0.25 V the offset reaches 4.4 mV at fs_cold, a dark
+       current of 0.44 nA.
+     - Documentation
+     - The datasheet gives the offset and its dark signal at 0.25, 0.42 and
+       0.5 V at every corner, and the range within which the offset stays
+       within 1 mV. A level shift that tracks ``vdet`` would widen that
+       range and is not built.
+     - ``signoff sim signoff/row.toml efficiency --at vdet_bias=0.25,0.5``
+       at the five corners
+     - FIGURE_OFFSET
+   * - CR1
+     - A detector shorted to ground through 1 kOhm during the clear pulls its
+       ``det`` and the ``vdet`` line down, its MP takes the tail current and
+       pushes it into the preset line through its transmission gate, and the
+       other pixels lose 12 % (0.625 nA) and 20 % (5 nA) in the first frame
+       and 4.7 % in the second. A leak of 10, 30 and 100 kOhm costs 1.3, 0.7
+       and 0.3 %.
+     - Degrades the defect tolerance of the first frames
+     - Not fixed. With the preset held by an ideal source the other pixels
+       stay within 0.6 % even with the short, and behind 20 kOhm within
+       0.6 % too, so a preset that can sink about 0.6 uA would fix it. That
+       needs a push-pull follower with some microamperes of quiescent
+       current during the clear, and a bias for its PMOS half that does not
+       disturb the replica, which this work did not build. A longer
+       ``det`` switch alone halves the loss at 5 nA only. The first frames
+       with a shorted detector are no worse than without the clear, and the
+       datasheet states the case.
+     - Hand runs of the ``startup`` deck on the schematic with a 1 kOhm
+       short on pixel 3
+     - Open, stated in the datasheet
+   * - CR2
+     - The start-up rows sampled only 0.625 and 5 nA, while the least margin
+       lies at 1.25 to 2 nA, which start furthest from the preset in time
+       constants: -0.85 % at sf, 70 C, 1.62 V, ``vdet`` 0.5 V, and -0.98 % in
+       one of six mismatch samples there.
+     - Degrades margin
+     - The ``startup`` bench now has pixels at 1.25 and 2 nA and an own row
+       ``startup_mid``. The datasheet asks for 8 us from the clear's release
+       to the first release of ``rst_b`` and gives the margin that 12 us
+       buys (-0.51 % in the same case).
+     - Own row ``startup_mid`` at every corner
+     - FIGURE_MID
+   * - CR3
+     - Breaking the timing costs more than 1 %: ``rst_b`` high during the
+       clear (+2.5 % at 0.625 nA), the clear released with ``rst_b``
+       (-2.7 % at 5 nA, +4.0 % at 20 nA), 4 us from the clear's release to
+       the reset's (-1.0 % at 2.5 nA), a clear released at the end of the
+       ramp (-1.35 % at 1.25 nA), no clear at all (-25 to -29 %), a 1 us
+       glitch mid-frame (-8.4 % in that frame, the next within 0.01 %). The
+       pin and its timing were written nowhere.
+     - Documentation
+     - The datasheet gives ``clr_b`` in the pin table, its timing in the frame
+       timing, and the cost of each violation.
+     - Reading the datasheet
+     - Closed
+   * - CR4
+     - After the clear a dark pixel's ``out`` starts at the level of 0.625 nA
+       and falls only logarithmically: the first frame reads +1.3 to +3.1 %
+       at 0 nA over the corners and the ``vdet`` range, +1.65 % at 0.3125 nA,
+       +2.5 % with an open detector, and a dark pixel at ff_hot still drifts
+       in the fourth frame (32.0, 10.7, 8.0 and 7.2 mV).
+     - Documentation, below the range
+     - Stated in the datasheet. Before the clear the same pixels read
+       -3.6 % and -9.9 %.
+     - Hand runs of the ``startup`` deck on the schematic
      - Closed
    * - IR1
      - Once the leaves are drawn the row benches simulate the extracted

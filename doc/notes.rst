@@ -79,6 +79,20 @@ the leaves extracted the margin over range is 50.3 degrees at tt and
 49.2 degrees at ff_hot, its worst corner (``signoff run signoff/row.toml`` of
 2026-12-22).
 
+Spread after the lead capacitor
+-------------------------------
+
+The detector-bias spread on the extracted leaves rose from 0.76 to 0.96 mV^2
+when the lead capacitor was added. A capacitor changes no operating point, but
+it is one more instance with its own mismatch parameters, and ngspice draws a
+sample's mismatch in netlist order. The spread bench was run on the schematic
+at the same 30 seeds on the row as it stood then (commit 0f55e42) in three
+variants (``signoff sim signoff/row.toml spread --corner tt --schematic``,
+2026-12-22): with the capacitor 1.130 mV^2, without it 0.985 mV^2, and with
+the capacitor shrunk to 1 um by 1 um, which keeps the instance but not its
+capacitance, 1.130 mV^2 again. The rise therefore comes from the other draws
+that one more instance brings, not from the capacitor.
+
 Signal lost after over range
 ----------------------------
 
@@ -193,22 +207,124 @@ supply instead, the bias diode takes about 35 us after the ramp to pull the
 gate of the tail source down against its 3 pF, and the first frame is lost
 entirely (70 % of full scale at 5 nA).
 
-The level of ``out`` that a pixel needs is Vgs of the injection device at its
-own photocurrent above ``vdet``, and only the pixel's loop finds it, with the
-time constant above. An aid that sets ``out`` from a replica (the shared
-level x, made at 2.5 nA) is 50 mV off at 0.625 nA, and one that pulls charge
-off ``det`` leaves ``out`` at the level of the larger current when it lets go.
-To be within 1 % the aid must leave ``out`` within 15 mV of the pixel's own
-level, which is knowing the photocurrent within a factor of 1.5, 10 us after
-the ramp. With this loop (0.27 pF of Miller capacitance at 80 nA a branch)
-the row is therefore out of reach at 0.625 nA; a start-up within one frame
-needs a smaller Miller capacitor or a faster loop, which the stability and
-noise budgets do not allow now.
+The analysis that followed these attempts held that an aid must leave ``out``
+within 15 mV of each pixel's own level, which would mean knowing the
+photocurrent within a factor of 1.5 some 10 us after the ramp, and called the
+row out of reach at 0.625 nA. That was wrong. The slow direction is the climb
+of ``out`` from below at the lowest current. A pixel that starts above its
+level falls back quickly at first, and a pixel at a larger current climbs at
+its own photocurrent over Cm, which is faster the larger the current. An aid
+therefore only needs to place ``out`` near the level of the lowest current of
+the range and take the charge off ``det``, and it must end early enough for
+the larger currents to climb.
 
-As built, the row is usable from the third frame after the reset is
-released: at tt the second frame is within 0.01 % of full scale at 5 nA but
-still 7.6 % short at 0.625 nA, and the third frame agrees with the fourth
-within 0.06 % (hand runs of the ``startup`` deck measuring later frames).
+Power-up clear
+~~~~~~~~~~~~~~
+
+The clear adopted is a host input, ``clr_b``, asserted low from power-up until
+2 us after the ramp. While it is low, every pixel's ``det`` is held at
+``vdet`` by an NMOS switch, so the ramp cannot lift it, and every pixel's
+``out`` is held by a transmission gate at a preset line. The shared half makes
+the preset from a replica of the injection device with its source on
+``vdet``: 16 fingers at 1.25 nA each, a low-threshold diode of 4 fingers above
+them, and a low-threshold follower of 8 fingers that runs at twice the density
+of that diode, so that the follower takes the nVt ln 2 of the replica's double
+density back off. The preset then lies within -7 to +10 mV of the level of a
+pixel at 0.625 nA over the five corners at ``vdet`` = 0.42 V, and within
+-15 to +11 mV over the whole ``vdet`` range (operating points with the clear
+held, on the schematic). Three more parts were needed on the way, each found
+in hand runs of the ``startup`` deck on the schematic with the changed cells
+in a copy:
+
+* The column-bleed line is pumped up by the ramp through its 7 pF of
+  decoupling to vdd and then settles with 7 pF n Vt over its 20 nA, about
+  14 us, so it was still 26 mV high at the first read. Its bias is now 80 nA
+  in four diode fingers (same density, same level, 13 nW more a pixel), and
+  during the clear twelve more units of source and diode at the same density
+  join it. The loss at 5 nA fell from 3.6 % to 0.4 % at tt.
+* The lead capacitor pumps the mirror line about 90 mV high during the ramp,
+  which holds x at ground until MD alone has drained it. During the clear x
+  is joined to the mirror line, so that MNS helps MD as a diode. With the
+  clear released 2 us after the ramp the worst first frame over the corners
+  fell from 4.2 % (ss_cold) to 1.1 %. Three extra mirror units at the same
+  density, tried in its place, gave 1.75 % at ff_hot against 0.69 %, because
+  their sources load the ``ibias`` line.
+* The ``ibias`` line carries some sixty PMOS unit gates on its 20 nA diode and
+  relaxes with a time constant of about 8 us after a 10 us ramp, 14 mV off at
+  2 us after the ramp. Every PMOS unit on it is now 2 um by 2 um instead of
+  2 um by 4 um, which halves that time constant. The worst first frame fell
+  from 0.61 % to 0.48 % at ff_hot.
+
+At 1.62 V and 0 C with ``vdet`` at 0.5 V an NMOS alone did not pass the preset
+(near 1 V) to ``out``, and the first frame lost 3.5 % at fs_cold. The switch is
+a transmission gate whose PMOS sits in a small well of its own at ``tail``,
+beside MP's well, so that MP's well keeps the margins that match it to MPS.
+The follower and its diode are low-threshold devices so that their gate stays
+below the supply in that case; with standard devices the preset fell 24 to
+37 mV short there.
+
+With the clear held inactive, normal frames are unchanged. The frame bench at
+tt, on the extracted leaves, was run on the row without the clear (commit
+0f55e42) and on the row with it, drawn (``signoff sim signoff/row.toml frame
+--corner tt``, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pixel
+     - Photocurrent
+     - Without the clear
+     - With the clear
+   * - 0
+     - 0
+     - 8.351 mV
+     - 8.356 mV
+   * - 1
+     - 0.625 nA
+     - 92.020 mV
+     - 92.039 mV
+   * - 2
+     - 1.25 nA
+     - 180.68 mV
+     - 180.70 mV
+   * - 3
+     - 1.875 nA
+     - 269.82 mV
+     - 269.85 mV
+   * - 4
+     - 2.5 nA
+     - 359.40 mV
+     - 359.43 mV
+   * - 5
+     - 3.125 nA
+     - 449.31 mV
+     - 449.34 mV
+   * - 6
+     - 3.75 nA
+     - 539.38 mV
+     - 539.41 mV
+   * - 7
+     - 4.375 nA
+     - 629.53 mV
+     - 629.57 mV
+
+The largest move is 0.04 mV, 0.005 % of full scale. The function error is
+0.497 % and 0.496 %, and the power rises from 0.258 to 0.272 uW a pixel, all
+of it the bleed bias.
+
+The first frame of the ``startup`` bench after a 10 us ramp, with the clear
+released 2 us and the reset 10 us after the ramp, is within 0.5 % of full
+scale at every corner at 0.625, 1.25, 2 and 5 nA on the schematic
+(``signoff sim signoff/row.toml startup --schematic`` at the five corners).
+On the drawn leaves at tt it is 0.41 % at 0.625 nA, 0.30 % at 1.25 and 2 nA
+and 0.05 % at 5 nA, and with a 1 ms ramp, whose clear ends 2 us after the ramp
+(``--at ramp=1m``), 0.52 %, 0.18 % and 0.11 % (``signoff sim signoff/row.toml
+startup --corner tt``, 2026-12-22). The figures at every corner are those of
+the sign-off run in the datasheet.
+Hand runs on the schematic give the margins of the timing: released 1 to 4 us
+after a 10 us ramp, 0.78 % at worst (ff_hot, 4 us); after a 1 us ramp the
+clear must be held longer, and with 12 us from the start of the ramp the
+first frame is within 0.51 %; ``vdet`` at 0.25 and 0.5 V, within 0.48 %.
 
 A downward step of ``vdet`` by 50 mV, with the detector common following it,
 is benign. The frame that starts 68 us after the step agrees within 0.02 mV
@@ -367,3 +483,10 @@ heights, the pixel by metal1 plates and columns of vias, because the shared
 units have no dummy beside their inner sources. The MIM lies over the
 frontend's own devices only; the pixel half and its Miller capacitor sit
 beside it.
+
+When the bias units were shortened to 2 um, the bias mirror was redrawn as
+four rows of eleven tail fingers with the other units of the ``ibias`` line
+at their right ends (the bleed bias and its boost, the bias diode, the
+preset's source). The rows have no dummies at those ends now. The mirror sets
+the bias currents of the row and of the clear, not an offset, and a ratio error
+of a few percent in it moves no figure that a row holds.

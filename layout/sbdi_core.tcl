@@ -52,7 +52,7 @@ foreach {instance leaf gap} $placements {
 }
 
 # metal3 bars under the row, nearest first, with det, out and col local to each pixel
-set tracks {det out col tail mirror bleed sel sel_b rst_b dyrst vdd vss}
+set tracks {det out col tail mirror bleed vdet preset clr clr_b sel sel_b rst_b dyrst vdd vss}
 set pitch 1.5
 set index 0
 foreach track $tracks {
@@ -65,6 +65,10 @@ set nets {
     tail {shared tail pix0_half tail pix1_half tail}
     mirror {shared mirror pix0_half mirror pix1_half mirror}
     bleed {shared bleed dis0 bleed dis1 bleed}
+    vdet {shared vdet pix0_half vdet pix1_half vdet}
+    preset {shared preset pix0_half preset pix1_half preset}
+    clr {clock clr shared clr pix0_half clr pix1_half clr}
+    clr_b {clock clr_b shared clr_b pix0_half clr_b pix1_half clr_b}
     sel {clock sel pix0_front sel pix1_front sel}
     sel_b {clock sel_b pix0_front sel_b pix1_front sel_b}
     rst_b {pix0_front rst_b pix1_front rst_b}
@@ -96,15 +100,15 @@ foreach {net connections} $nets {
     set bar($net) [list $left $y]
 }
 
-# the shared half's own inputs come out on short stubs
-foreach name {ibias vdet} {
+# the shared half's own input comes out on a short stub
+foreach name {ibias} {
     set px [expr {$origin(shared) + [dict get $pin(sbdi_shared) $name]}]
     rect m2 [expr {$px - 0.3}] -1.5 [expr {$px + 0.3}] 0.5
     set bar($name) [list [expr {$px - 0.3}] -1.2 metal2]
 }
 
 # ports in the order of the schematic, and the bleed line labelled for the bench
-set ports {vdd vss ibias vdet det0 det1 col0 col1 rst_b sel dyrst}
+set ports {vdd vss ibias vdet det0 det1 col0 col1 rst_b sel dyrst clr_b}
 foreach name [concat $ports bleed] {
     lassign $bar($name) left y layer
     if {$layer eq ""} {
