@@ -488,5 +488,6 @@ When the bias units were shortened to 2 um, the bias mirror was redrawn as
 four rows of eleven tail fingers with the other units of the ``ibias`` line
 at their right ends (the bleed bias and its boost, the bias diode, the
 preset's source). The rows have no dummies at those ends now. The mirror sets
-the bias currents of the row and of the clear, not an offset, and a ratio error
-of a few percent in it moves no figure that a row holds.
+the bias currents of the row and of the clear, not an offset: a ratio error of
+a few percent moves the branch currents by as much, and the preset by
+n Vt times its logarithm, about 2 mV for 5 %.
