@@ -29,11 +29,14 @@ XCF mirror tail sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
 XMBB bleed ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
 XMBD bleed bleed vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 nf=4 as=0.4872 ad=0.4872 ps=5.68 pd=5.68
 
-* decoupling of the bleed line, about 7 pF of inverted pmos
-* every read kicks the line through the drain capacitance of eight bleeds, and the diode alone
-* would let that kick ride on the column samples for tens of microseconds
+* decoupling of the bleed line, about 14 pF of pmos, half inverted to vdd and half accumulated to vss
+* every read kicks the line through the drain capacitance of eight bleeds, and the kicks move it
+* over the first reads. with 7 pF the first read step came 3 mV short at ss_cold, extracted
+* the half to vss keeps the supply ramp from lifting the line any further
 XMCB1 vdd bleed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMCB2 vdd bleed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMCB3 vss bleed vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMCB4 vss bleed vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * power-up clear: preset level for every out, the level of a pixel at 0.625 nA
 * replica of the injection device at twice that density, and a follower whose fingers run at
@@ -51,10 +54,10 @@ XFB fsink bleed vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 nf=4 as=0.4872 ad=0.4
 * capacitor pumps onto the mirror line during the ramp
 XSX x clr mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* power-up clear: twelve more bleed units at the same density, so that the line settles four
+* power-up clear: twenty-four more bleed units at the same density, so that the line settles seven
 * times faster and keeps its level when they let go
-XMBS boost ibias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=12 as=6.96 ad=6.96 ps=54.96 pd=54.96
+XMBS boost ibias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=24 as=13.92 ad=13.92 ps=109.92 pd=109.92
 XMBG bleed clr_b boost vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMBX bleed clr boost_diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XMBE boost_diode bleed vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=1 nf=12 as=1.4616 ad=1.4616 ps=17.04 pd=17.04
+XMBE boost_diode bleed vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=1 nf=24 as=2.9232 ad=2.9232 ps=34.08 pd=34.08
 .ends sbdi_shared
