@@ -123,12 +123,20 @@ set fright [lindex $bbox 2]
 set ftop [lindex $bbox 3]
 set fw [expr {$fright - $fx2}]
 
+# the decoupling to vss sits in a well of its own, right of the vdd well by the well spacing
+set vx [expr {$fright + 2.27}]
+set vy 2.0
+set vy2 [expr {[lindex [place XMCB3 sky130_fd_pr__pfet_01v8 $vx $vy w 20 l 20 nf 1] 3] + 1.5}]
+set bbox [place XMCB4 sky130_fd_pr__pfet_01v8 $vx $vy2 w 20 l 20 nf 1]
+set vright [lindex $bbox 2]
+set vtop [lindex $bbox 3]
+
 # bias mirror: each row is 11 tail fingers with the other ibias units to their right
 set ey [expr {$py + $ph + 4.8}]
 set epitch 3.5
 set rows {
-    {XMT1 11 tail XMBS1 6 boost}
-    {XMT2 11 tail XMBS2 6 boost}
+    {XMT1 11 tail XMBS1 12 boost}
+    {XMT2 11 tail XMBS2 12 boost}
     {XMT3 11 tail XMB 1 ibias XMBB 4 bleed}
     {XMT4 11 tail XMRS 1 rs}
 }
@@ -162,15 +170,21 @@ lassign $cbox - - cright ctop
 
 # clear nmos right of the bias mirror, high enough for their metal3 to keep capm.11
 # rows from the bottom are the bleed mirrors, the preset follower with its replica and switches, and the vdet diode
-set qx 46.5
+set qx 58.0
 set by [expr {$ctop + 0.8}]
 set x $qx
-foreach {name nf} {XMBD 4 XMBE 12 XFB 4} {
+foreach {name nf} {XMBD 4 XMBE1 12 XFB 4} {
     set origin($name) $x
     set fingers($name) $nf
     set x [expr {[lindex [place $name sky130_fd_pr__nfet_01v8 $x $by w 0.42 l 1 nf $nf topc 0] 2] + 0.65}]
 }
 set qright [expr {$x - 0.65}]
+
+# the other half of the booster's diode hangs below the bleed row with its gates up, in line with XMBE1
+# it starts two fingers in, so that its drain line clears the bleed riser
+set hx [expr {$origin(XMBE1) + 2 * $shift_pitch}]
+set hy [expr {$by - 1.3}]
+set hright [lindex [place XMBE2 sky130_fd_pr__nfet_01v8 $hx $hy w 0.42 l 1 nf 12 topc 1 botc 0] 2]
 
 set qy [expr {$by + 2.3}]
 set followx [expr {[lindex [place XD2 sky130_fd_pr__nfet_01v8_lvt $qx $qy w 2 l 1 nf 4] 2] + 1.0}]
@@ -194,9 +208,14 @@ rect nwell 0 [expr {$ey - 1.0}] [expr {$sright + 1.0}] [expr {$etop + 1.5}]
 rect nwell [expr {$fx - 0.5}] [expr {$fy - 1.5}] [expr {$fright + 0.5}] [expr {$ey - 1.0}]
 tap nsd $fx [expr {$fy - 1.0}] $fright [expr {$fy - 0.5}]
 tap nsd $fx [expr {$ftop + 0.5}] $fright [expr {$ftop + 1.0}]
+rect nwell [expr {$vx - 0.5}] [expr {$vy - 1.5}] [expr {$vright + 0.5}] [expr {$vtop + 1.5}]
+foreach y [list [expr {$vy - 1.0}] [expr {$vy2 - 1.0}] [expr {$vtop + 0.5}]] {
+    tap nsd $vx $y $vright [expr {$y + 0.5}]
+}
 tap nsd $x0 [expr {$etop + 0.5}] $sright [expr {$etop + 1.0}]
 tap psd $qx [expr {$by + 1.3}] $qright [expr {$by + 1.8}]
 tap psd $qx [expr {$ry + 3.38}] $qright [expr {$ry + 3.88}]
+tap psd $hx [expr {$hy - 0.8}] $hright [expr {$hy - 0.3}]
 rect metal1 [expr {$qright - 0.47}] [expr {$by + 1.3}] $qright [expr {$ry + 3.88}]
 
 # n row: gates joined, dummies shorted to the tap, MD a diode
@@ -284,6 +303,21 @@ foreach x [list $fx $fx2] {
     via1 [expr {$x + $fw - $pstrip}] [expr {$fy + 10.5}]
 }
 
+# decoupling to vss: strips and taps to a vss spine on the right, which climbs to the taps of the bleed row
+set spine [expr {$vright + 0.4}]
+rect metal1 $spine [expr {$vy - 1.0}] [expr {$spine + 0.4}] [expr {$by + 1.8}]
+foreach y [list [expr {$vy - 1.0}] [expr {$vy2 - 1.0}] [expr {$vtop + 0.5}]] {
+    rect metal1 $vright $y $spine [expr {$y + 0.5}]
+}
+foreach y [list $vy $vy2] {
+    rect metal2 $vx [expr {$y + 10.0}] [expr {$spine + 0.4}] [expr {$y + 11.0}]
+    via1 [expr {$vx + $pstrip}] [expr {$y + 10.5}]
+    via1 [expr {$vx + $fw - $pstrip}] [expr {$y + 10.5}]
+    via1 [expr {$spine + 0.2}] [expr {$y + 10.5}]
+}
+rect metal1 $hright [expr {$hy - 0.8}] $spine [expr {$hy - 0.3}]
+rect metal1 $qright [expr {$by + 1.3}] $spine [expr {$by + 1.8}]
+
 # bias mirror: all gates joined between the rows, sources on the lower line, drains on the upper
 set gate_left [expr {$x0 + 0.49}]
 rect metal1 $gate_left [expr {$ey + 0.065}] [expr {$row_right(0) - 0.49}] [expr {$ey + 0.295}]
@@ -344,7 +378,7 @@ rect metal2 [expr {$bgx + 0.165}] [expr {$y + 1.9}] [expr {$bgx + 0.485}] [expr 
 
 # bleed row: sources up to the tap, drains on one metal2 line per device, XMBD drains down to the gates
 rect metal1 [expr {$qx + 0.31}] [expr {$by + 0.05}] [expr {$qright - 0.31}] [expr {$by + 0.28}]
-foreach name {XMBD XMBE XFB} {
+foreach name {XMBD XMBE1 XFB} {
     set x $origin($name)
     set nf $fingers($name)
     for {set k 0} {$k <= $nf} {incr k} {
@@ -362,6 +396,20 @@ foreach name {XMBD XMBE XFB} {
     set last [expr {$x + $nstrip + ($nf - 1) * $shift_pitch}]
     rect metal2 [expr {$first - 0.16}] [expr {$by + 0.52}] [expr {$last + 0.16}] [expr {$by + 0.78}]
 }
+
+# lower half of the diode: sources down to its tap, drains up to those of XMBE1 at the first drain
+for {set k 0} {$k <= 12} {incr k} {
+    set strip [expr {$hx + $nstrip + $k * $shift_pitch}]
+    if {$k % 2 == 0} {
+        rect metal1 [expr {$strip - 0.115}] [expr {$hy - 0.5}] [expr {$strip + 0.115}] [expr {$hy + 0.2}]
+    } else {
+        via1 $strip [expr {$hy + 0.34}]
+    }
+}
+set first [expr {$hx + $nstrip + $shift_pitch}]
+set last [expr {$hx + $nstrip + 11 * $shift_pitch}]
+rect metal2 [expr {$first - 0.16}] [expr {$hy + 0.21}] [expr {$last + 0.16}] [expr {$hy + 0.47}]
+rect metal2 [expr {$first - 0.16}] [expr {$hy + 0.21}] [expr {$first + 0.16}] [expr {$by + 0.78}]
 
 # replica and follower: r2 gates on the bottom bar with the first drain of XD2, r1 on the upper line to XD1
 rect metal1 [expr {$qx + 0.03}] [expr {$qy + 0.05}] [expr {$followright - 0.31}] [expr {$qy + 0.28}]
@@ -462,18 +510,22 @@ via2 [expr {$followx + 6.0}] $vdd_y
 track $vdd_y $column(vdd) [expr {$followx + 6.0}]
 
 # bleed
-# the capacitor covers the column above the pin, so the line climbs in metal2 right of the decoupling up to the bleed row
+# the capacitor covers the column above the pin, so the line climbs in metal2 between the two decoupling wells up to the bleed row
+# there it lands on one metal1 bar that joins the gates of both diode halves
 set bx [expr {$fright + 0.8}]
 set low 4.35
-set bar [expr {$origin(XMBE) + 0.79 + 10 * $shift_pitch}]
 trunk $column(bleed) 1.1 [expr {$low + 0.2}]
 via2 $column(bleed) $low
 rect metal2 $column(bleed) [expr {$low - 0.2}] $bx [expr {$low + 0.2}]
 via1 $column(bleed) [expr {$ftop - 0.1}]
 rect metal2 $column(bleed) [expr {$ftop - 0.3}] $bx [expr {$ftop + 0.1}]
-rect metal2 [expr {$bx - 0.3}] [expr {$low - 0.2}] [expr {$bx + 0.3}] [expr {$by - 0.1}]
-via1 $bar [expr {$by - 0.25}]
-rect metal1 [expr {$bar - 0.13}] [expr {$by - 0.41}] [expr {$bar + 0.13}] [expr {$by + 0.28}]
+rect metal2 [expr {$bx - 0.3}] $vy [expr {$bx + 0.3}] [expr {$by - 0.1}]
+foreach y [list $vy $vy2] {
+    via1 $bx [expr {$y + 0.18}]
+    rect metal1 [expr {$bx - 0.13}] [expr {$y + 0.065}] [expr {$vx + 0.49}] [expr {$y + 0.295}]
+}
+via1 $bx [expr {$by - 0.25}]
+rect metal1 [expr {$bx - 0.13}] [expr {$by - 0.59}] [expr {$hright - 0.31}] [expr {$by + 0.28}]
 
 # XMBB, XMBG and XMBX join the bleed row on metal4
 set bleed_y [expr {$ry + 0.45}]
