@@ -38,16 +38,16 @@ XMCB2 vdd bleed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58
 XMCB3 vss bleed vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMCB4 vss bleed vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
-* power-up clear: preset level for every out, the level of a pixel at about 0.78 nA
-* replica of the injection device at 1.25 nA a finger, and a follower whose fingers run at 1.6
-* times the density of their own replica to take nVt ln 1.6 back off. a preset between the ends
+* power-up clear: preset level for every out, the level of a pixel at about 0.7 nA
+* replica of the injection device at 1.25 nA a finger, and a follower whose fingers run at 1.8
+* times the density of their own replica to take nVt ln 1.8 back off. a preset above the bottom
 * of the range shares the first frame's error between pixels that climb and pixels that fall
 XMRS rs ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRG r2 clr_b rs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XD1 r1 r1 vdet vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28
 * low-threshold pair, so that r2 stays below a 1.62 V supply with vdet at 0.5 V
 XD2 r2 r2 r1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-XF vdd r2 preset vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8
+XF vdd r2 preset vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 nf=9 as=5.22 ad=5.22 ps=41.22 pd=41.22
 XFS preset clr fsink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XFB fsink bleed vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 nf=4 as=0.4872 ad=0.4872 ps=5.68 pd=5.68
 

@@ -188,7 +188,7 @@ set hright [lindex [place XMBE2 sky130_fd_pr__nfet_01v8 $hx $hy w 0.42 l 1 nf 12
 
 set qy [expr {$by + 2.3}]
 set followx [expr {[lindex [place XD2 sky130_fd_pr__nfet_01v8_lvt $qx $qy w 2 l 1 nf 4] 2] + 1.0}]
-set followright [lindex [place XF sky130_fd_pr__nfet_01v8_lvt $followx $qy w 2 l 1 nf 10] 2]
+set followright [lindex [place XF sky130_fd_pr__nfet_01v8_lvt $followx $qy w 2 l 1 nf 9] 2]
 set mbx [expr {$followright + 1.04}]
 set fsx [expr {$mbx + 5.3}]
 place XMBX sky130_fd_pr__nfet_01v8 $mbx $qy w 0.42 l 0.15 nf 1 topc 0
@@ -420,10 +420,10 @@ for {set k 0} {$k <= 4} {incr k} {
 rect metal2 [expr {$qx + $nstrip - 0.2}] [expr {$qy + 0.6}] [expr {$qx + $nstrip + 4 * $shift_pitch + 0.2}] [expr {$qy + 1.1}]
 rect metal2 [expr {$qx - 0.5}] [expr {$qy + 1.8}] [expr {$qx + $nstrip + 3 * $shift_pitch + 0.2}] [expr {$qy + 2.3}]
 rect metal2 [expr {$qx - 0.5}] [expr {$qy + 1.8}] [expr {$qx - 0.1}] [expr {$ry + 1.1}]
-for {set k 0} {$k <= 10} {incr k} {
+for {set k 0} {$k <= 9} {incr k} {
     via1 [expr {$followx + $nstrip + $k * $shift_pitch}] [expr {$qy + ($k % 2 == 0 ? 2.05 : 0.85)}]
 }
-rect metal2 [expr {$followx + $nstrip - 0.2}] [expr {$qy + 1.8}] [expr {$followx + $nstrip + 10 * $shift_pitch + 0.2}] [expr {$qy + 2.3}]
+rect metal2 [expr {$followx + $nstrip - 0.2}] [expr {$qy + 1.8}] [expr {$followx + $nstrip + 9 * $shift_pitch + 0.2}] [expr {$qy + 2.3}]
 rect metal2 [expr {$followx + $nstrip + $shift_pitch - 0.2}] [expr {$qy + 0.6}] [expr {$fsx + 1.26}] [expr {$qy + 1.1}]
 
 # vdet diode: r1 on the lower line, vdet on the upper
