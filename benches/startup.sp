@@ -4,9 +4,9 @@ first frames after power-up, pixels at 0.625 and 5 nA
 .include standard_frame.inc
 .param vdet_bias=0.42 ramp=10u
 
-* the clear is held 2 us past the ramp and at least 12 us from its start, and released 8 us
-* before the first release of rst_b, which for a 10 us ramp is 10 us after the ramp
-.param clear_end={max(ramp + 2u, 12u)} frame_start={clear_end + 6u}
+* the clear is held 2 us past the ramp and at least 12 us from its start, and released 12 us
+* before the first release of rst_b, which for a 10 us ramp is 14 us after the ramp
+.param clear_end={max(ramp + 2u, 12u)} frame_start={clear_end + 10u}
 .csparam frame_start={frame_start}
 
 * supply ramped with the bias current already sunk, clr_b and rst_b low from the start
