@@ -35,8 +35,8 @@ charge integrated on ``int`` is read through the follower as a fall of the
 column level between a reset-level read and a signal read.
 
 A power-up clear (``clr_b``, asserted low) holds every ``det`` at ``vdet``
-and every ``out`` at the level of a pixel at 0.625 nA while the supply comes
-up, so that the first frame after power-up is valid.
+and every ``out`` at the level of a pixel at about 0.7 nA while the supply
+comes up, so that the first frame after power-up is valid.
 
 The IP has no logic. Its clocks (``rst_b``, ``sel``, ``dyrst``) and the clear
 come from the host, so there is no synthesis flow and no timing sign-off.
@@ -138,8 +138,8 @@ Operating conditions
      -
    * - ``vdet``
      - 0.42 V nominal, 0.25 to 0.5 V
-     - the residual offset is held within 1 mV at 0.42 V; it reaches 1.4 mV at
-       0.35 V and 0.46 V (review finding C3)
+     - the detector offset stays within 1 mV at every corner from about 0.39
+       to 0.43 V, and grows outside it (Detector offset against ``vdet``)
    * - ``ibias``
      - 20 nA
      - sunk from the pin
@@ -155,6 +155,56 @@ Operating conditions
    * - clock edges
      - 5 ns, from 500 Ohm
      -
+
+Detector offset against ``vdet``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop holds ``det`` within a residual offset of ``vdet``. The shared drain
+node x sits at a level set by the mirror line, while every ``out`` follows
+``vdet``, so the offset moves by about -9 mV for each volt of ``vdet``, and
+more at fs_cold at the bottom of the range. Through the 10 Mohm shunt each
+millivolt of offset is a dark current of 0.1 nA, 2 % of full scale in an
+80 us frame; a negative offset takes that share off every signal instead.
+The efficiency between 1 and 5 nA stays between 0.989 and 0.992 over the
+whole range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.25 V
+     - 0.42 V
+     - 0.5 V
+   * - tt
+     - +1.49 mV (3.0 %)
+     - -0.28 mV (-0.6 %)
+     - -0.96 mV (-1.9 %)
+   * - ss_cold
+     - +1.97 mV (3.9 %)
+     - -0.08 mV (-0.2 %)
+     - -0.64 mV (-1.3 %)
+   * - ff_hot
+     - +0.97 mV (1.9 %)
+     - -0.52 mV (-1.0 %)
+     - -1.28 mV (-2.6 %)
+   * - sf_cold
+     - +0.64 mV (1.3 %)
+     - -0.37 mV (-0.7 %)
+     - -1.57 mV (-3.1 %)
+   * - fs_cold
+     - +4.36 mV (8.7 %)
+     - +0.12 mV (0.2 %)
+     - -0.18 mV (-0.4 %)
+
+The figures at 0.25 and 0.5 V are from ``signoff sim signoff/row.toml
+efficiency --at vdet_bias=0.25,0.5`` at the five corners on the schematic
+(2026-12-22; the extraction adds only capacitance, which leaves a DC figure
+unchanged), those at 0.42 V from the sign-off run of the results below. Each
+is the largest over the pixels and the three levels of ``int`` at 2.5 nA, with
+the dark signal in parentheses. At fs_cold the offset is +1.05 mV at 0.38 V
+and +0.34 mV at 0.45 V, and at sf_cold -0.58 mV and -1.16 mV (hand runs on the
+schematic), which bound the range within 1 mV. A level shift that tracks
+``vdet`` would widen it and is not built.
 
 Frame timing
 ------------
@@ -211,18 +261,23 @@ ramp.
      - until t_ramp + 2 us, and at least until 12 us
      - ``clr_b`` low, ``rst_b`` low
    * - settling
-     - 8 us or more
+     - 12 us or more
      - ``clr_b`` high, ``rst_b`` low
    * - first frame
      - from the first release of ``rst_b``
      - standard frame
 
 For a 10 us ramp the clear ends 2 us after the ramp and the first reset is
-released 10 us after it, which is the case of the start-up rows. A longer
-settling time leaves more margin in the middle of the range: at sf, 70 C,
-1.62 V and ``vdet`` = 0.5 V a pixel at 2 nA reads -0.85 % with 8 us and
--0.51 % with 12 us (schematic). Breaking the timing costs more than 1 % of
-full scale in the first frame:
+released 14 us after it. The settling replaces the 8 us of earlier issues of
+this datasheet: with 8 us of settling the first frame misses 1 % at ff_hot
+after a ramp of 1 to 5 us (+1.14 to +1.24 % at 0.625 nA), because every pixel
+still reads about 0.3 to 0.45 % high from the release of the clear, and only a
+10 us ramp happens to offset that. With 12 us it is within 0.85 % after ramps
+of 1 us and 1 ms at ff_hot, and at +0.89 % after a 1 ms ramp at ff_hot with
+``vdet`` at 0.5 V (a run for review finding SR2). At sf, 70 C, 1.62 V and
+``vdet`` = 0.5 V a pixel at 2 nA reads -0.36 % with 12 us against -0.71 % with 8 us (extracted leaves,
+``startup`` deck, design notes, Settling after the clear). Breaking the timing
+costs more than 1 % of full scale in the first frame:
 
 .. list-table::
    :header-rows: 1
@@ -249,15 +304,16 @@ Results
 -------
 
 The figures are from ``signoff run signoff/row.toml`` and ``signoff run
-signoff/core.toml`` on 2026-12-22 (spec/table.md and spec/values.csv of those
-runs), over the five corners of the specification: tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low),
-sf_cold and fs_cold (1.62 V, 0 C). Every row of the row configuration
-simulates the five leaves as extracted from their layout (capacitance only)
-inside the schematic parents ``sbdi_pixel`` and ``sbdi_row``, which carry the
-estimated loads of the global and clock lines. The core's row simulates the
-whole drawn core as extracted. The noise figure is an estimate from ``.noise``
-plus kTC, since ngspice has no periodic noise analysis.
+signoff/core.toml`` in ``.ci/run`` on a clean clone, 2026-12-22 (spec/table.md
+and spec/values.csv of those runs), over the five corners of the
+specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high),
+ff_hot (ff, 1.98 V, 70 C, passives low), sf_cold and fs_cold (1.62 V, 0 C).
+Every row of the row configuration simulates the five leaves as extracted from
+their layout (capacitance only) inside the schematic parents ``sbdi_pixel``
+and ``sbdi_row``, which carry the estimated loads of the global and clock
+lines. The core's row simulates the whole drawn core as extracted. The noise
+figure is an estimate from ``.noise`` plus kTC, since ngspice has no periodic
+noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -282,27 +338,27 @@ plus kTC, since ngspice has no periodic noise analysis.
      - extracted leaves
    * - detector-bias spread, pooled variance
      - 36 mV^2 max
-     - 0.96 mV^2
+     - 0.98 mV^2
      -
      - tt, 30 samples
      - extracted leaves
    * - linear output swing
      - 0.8 V min
      - 0.98 V
-     - 0.87 V
+     - 0.88 V
      - ss_cold
      - extracted leaves
    * - output INL
      - 1 % max
-     - 0.29 %
-     - 0.40 %
-     - sf_cold
+     - 0.15 %
+     - 0.19 %
+     - ff_hot
      - extracted leaves
    * - column settling, 500 to 550 ns
      - 5 mV max
-     - 0.25 mV
-     - 0.36 mV
-     - ff_hot
+     - 0.28 mV
+     - 0.28 mV
+     - tt
      - extracted leaves
    * - input-referred noise
      - 400 e max
@@ -312,32 +368,32 @@ plus kTC, since ngspice has no periodic noise analysis.
      - extracted leaves
    * - power per pixel
      - 0.3 uW max
-     - 0.258 uW
+     - 0.271 uW
      -
      - tt
      - extracted leaves
    * - function error (frame of eight currents)
      - 2 % max
      - 0.50 %
-     - 0.70 %
+     - 0.69 %
      - ff_hot
      - extracted leaves
    * - loop phase margin, 0.5 to 10 nA
      - 45 deg min
-     - 65.0 deg
-     - 64.3 deg
+     - 64.9 deg
+     - 64.2 deg
      - sf_cold
      - extracted leaves
    * - model against transistors, integrated output
      - 1 % max
-     - 0.17 %
-     - 0.35 %
+     - 0.23 %
+     - 0.42 %
      - ff_hot
      - model, and extracted leaves
    * - efficiency on 30 mismatch samples
      - 0.95 min
      -
-     - 0.988
+     - 0.989
      - tt, 30 samples
      - extracted leaves
    * - detector offset at 2.5 nA
@@ -348,15 +404,15 @@ plus kTC, since ngspice has no periodic noise analysis.
      - extracted leaves
    * - column settling, 450 or 550 ns
      - 5 mV max
-     - 0.51 mV
-     - 0.69 mV
-     - ff_hot
+     - 0.54 mV
+     - 0.55 mV
+     - ss_cold
      - extracted leaves
    * - common-mode loop phase margin
      - 45 deg min
-     - 62.7 deg
-     - 62.4 deg
-     - ff_hot
+     - 62.6 deg
+     - 62.2 deg
+     - fs_cold
      - extracted leaves
    * - shared mirror peaking
      - 1 dB max
@@ -366,39 +422,51 @@ plus kTC, since ngspice has no periodic noise analysis.
      - extracted leaves
    * - recovery after four times full scale
      - 1 % max
-     - 0.17 %
-     - 0.40 %
+     - 0.14 %
+     - 0.36 %
      - ff_hot
      - extracted leaves
    * - neighbours of a pixel over range
      - 1 % max
-     - 0.07 %
-     - 0.08 %
+     - 0.05 %
+     - 0.06 %
      - ff_hot
      - extracted leaves
    * - common-mode loop margin at 15 and 20 nA
      - 45 deg min
-     - 50.3 deg
-     - 49.2 deg
+     - 50.2 deg
+     - 49.1 deg
      - ff_hot
      - extracted leaves
-   * - first frame after power-up, 0.625 nA
+   * - first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms
      - 1 % max
-     - 15.3 %, missed
-     - 17.6 %, missed
-     - ff_hot
+     - 0.51 %
+     - 0.85 %
+     - ff_hot, 1 ms
+     - extracted leaves
+   * - first frame after power-up, 1.25 and 2 nA
+     - 1 % max
+     - 0.18 %
+     - 0.28 %
+     - ff_hot, 1 ms
      - extracted leaves
    * - first frame after power-up, 5 nA
      - 1 % max
-     - 28.7 %, missed
-     - 32.3 %, missed
-     - sf_cold
+     - 0.24 %
+     - 0.37 %
+     - ff_hot, 1 ms
+     - extracted leaves
+   * - first frame at 0.625 nA on three mismatch samples
+     - 1 % max
+     -
+     - 1.50 %, missed
+     - ff_hot, 1 us, sample 3
      - extracted leaves
    * - core column settling, 450 or 550 ns
      - 5 mV max
-     - 0.50 mV
-     - 0.67 mV
-     - ff_hot
+     - 0.60 mV
+     - 0.62 mV
+     - ss_cold
      - extracted core
 
 Transfer and linearity
@@ -408,8 +476,8 @@ Transfer and linearity
 
 The column signal falls linearly with the integrated charge (swing bench,
 every pixel at 5 nA, 28 reads of one long frame). The linear swing is 0.98 V
-at tt and 0.87 V at ss_cold, and the INL over the first 0.8 V of swing against
-I t is 0.29 % at tt and 0.40 % at sf_cold. The gain from ``int`` to the
+at tt and 0.88 V at ss_cold, and the INL over the first 0.8 V of swing against
+I t is 0.15 % at tt and 0.19 % at ff_hot. The gain from ``int`` to the
 column is 0.98 at tt, and the integration capacitance, with the follower gate
 and the junctions, is 536 fF, so the conversion gain is about 0.29 uV per
 electron.
@@ -432,8 +500,9 @@ Column settling
 
 Each column is discharged for 200 ns, released, and sampled 500 ns later. A
 bleed of 320 nA in ``column_discharge`` keeps the follower out of deep weak
-inversion at the sample, so the sample moves by at most 0.36 mV between 500
-and 550 ns and 0.69 mV between 450 and 500 ns at any corner.
+inversion at the sample, so the sample moves by at most 0.28 mV between 500
+and 550 ns, and by at most 0.55 mV over either interval from 450 to 550 ns, at
+any corner.
 
 Loop stability
 ~~~~~~~~~~~~~~
@@ -442,10 +511,10 @@ Loop stability
 
 The loop gain of one pixel is measured at the ``out``/``gate`` break by
 Tian's method at twelve photocurrents from 0.5 to 10 nA, with the 0.5 pF
-detector. The worst margin lies at 10 nA: 65.0 degrees at tt and 64.3 degrees
-at sf_cold. The eight loops broken and driven together close through the
-shared half and its mirror, and keep 62.4 degrees up to 10 nA and
-49.2 degrees at 15 and 20 nA, a uniform scene at up to four times full scale,
+detector. The worst margin is 64.9 degrees at tt and 64.2 degrees at
+sf_cold. The eight loops broken and driven together close through the
+shared half and its mirror, and keep 62.2 degrees up to 10 nA and
+49.1 degrees at 15 and 20 nA, a uniform scene at up to four times full scale,
 at every corner.
 
 Noise
@@ -453,8 +522,9 @@ Noise
 
 .. image:: figures/noise.png
 
-The input-referred noise of one signal read is 1298 e at tt. It is the sum of
-three parts:
+The input-referred noise of one signal read is 1298 e at tt. It is an
+estimate from ``.noise`` over 1 Hz to 100 MHz, weighted by the frame's
+integration and reads, and it is the sum of three parts:
 
 .. list-table::
    :header-rows: 1
@@ -463,19 +533,50 @@ three parts:
      - tt
      - Origin
    * - amplifier
-     - 1192 e
+     - 1193 e
      - the loop impresses the amplifier's input noise on ``det``, and the
        10 Mohm shunt turns it into a current integrated for 80 us
    * - reset
      - 294 e
      - kTC of the hard PMOS reset on 536 fF
    * - read
-     - 419 e
+     - 420 e
      - follower and bleed noise sampled on the 1 pF column, referred to
        ``int``
    * - total
      - 1298 e
      - limit 400 e
+
+Flicker noise puts much of the amplifier part at low frequency. By decade at
+tt it is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Amplifier part
+   * - 1 to 10 Hz
+     - 362 e
+   * - 10 to 100 Hz
+     - 416 e
+   * - 100 Hz to 1 kHz
+     - 538 e
+   * - 1 to 10 kHz
+     - 783 e
+   * - 10 to 100 kHz
+     - 406 e
+   * - 100 kHz to 1 MHz
+     - 216 e
+   * - 1 to 10 MHz
+     - 57 e
+   * - 10 to 100 MHz
+     - 18 e
+
+Below 100 Hz lie 551 e of the 1193 e. The row's figure counts one read with
+the reset kTC, which the row keeps. The correlated double read of the frame
+timing cancels the reset kTC and counts the read part twice, and gives
+1332 e at tt. All noise figures are from the ``noise`` bench of the sign-off
+run above.
 
 The noise against power is recorded by ``make noise-power``, which sweeps
 ``ibias`` and runs the noise and frame benches at tt on the extracted leaves
@@ -554,24 +655,32 @@ Start-up
 
 .. image:: figures/startup.png
 
-With the supply ramped from 0 to the corner's vdd in 10 us, ``ibias``
-already sunk, the clear released 2 us and the reset 10 us after the ramp, the
-first frame agrees with the third within FIGURE_STARTUP_TEXT (``startup``
-bench, extracted leaves). Without the clear the first frame lost 12 % to
-32 % of full scale and the row was usable from the third frame. With a 1 ms
-ramp at tt the first frame is within FIGURE_SLOW_RAMP. A ramp as short as
-1 us needs the clear held 12 us from its start, and the first frame is then
-within 0.51 % (schematic).
+With the supply ramped from 0 to the corner's vdd in 1 us, 10 us or 1 ms,
+``ibias`` already sunk, and the clear and the reset released as the power-up
+timing asks, the first frame agrees with the third within 0.85 % of full
+scale at every corner (a pixel at 0.625 nA at ff_hot after a 1 ms ramp), and
+within 0.51 % at tt (``startup`` bench, extracted leaves, sign-off run). The
+pixels at 1.25 and 2 nA are within 0.28 % and those at 5 nA within 0.37 %.
+Without the clear the first frame lost 12 % to 32 % of full scale and the row
+was usable from the third frame.
 
-The clear places every ``out`` at the level of a pixel at 0.625 nA. A pixel
-at a larger current climbs to its own level at its photocurrent over the
-Miller capacitance, which is quickest at the top of the range, so the middle
-of the range (1.25 and 2 nA, own row) has the least margin. Below the range
-the first frame reads high, because a dark pixel's ``out`` starts above its
-level and falls only logarithmically: +1.3 % to +3.1 % of full scale at 0 nA
-over the corners and the ``vdet`` range, +1.65 % at 0.3125 nA and +2.5 % with
-an open detector; a dark pixel at ff_hot takes four frames to settle within
-1 mV (schematic, review finding CR4).
+Mismatch moves each pixel's own level away from the common preset, and a
+pixel at 0.625 nA settles from that offset slowly (Cm n Vt over its
+photocurrent, near 18 us at ff_hot). On three mismatch samples at ff_hot
+after a 1 us ramp the worst pixel at 0.625 nA reads 1.50 % high in the
+first frame, over the 1 % of the own row ``startup_low_mismatch``, which is
+unmet (review finding SR1).
+
+The clear places every ``out`` at the level of a pixel at about 0.7 nA. A
+pixel at a larger current climbs to its own level at its photocurrent over
+the Miller capacitance, so the middle of the range (1.25 and 2 nA, own row)
+starts furthest from its level in time constants. A pixel at 0.625 nA starts
+above its level and reads high, most at ff_hot, where the preset sits
+highest. Below the range the first frame reads high as well, because a dark
+pixel's ``out`` starts above its level and falls only logarithmically:
++1.8 % to +3.1 % of full scale at 0 nA and +0.6 % to +1.6 % at
+0.3125 nA over the five corners (hand runs of the ``startup`` deck on the
+schematic with two pixels changed, review finding CR4).
 
 A detector shorted to ground, or leaking to ground through less than about
 30 kOhm, during the clear pulls the ``vdet`` line and its own ``det`` down,
@@ -606,8 +715,8 @@ the shared half, at 4/11 of 20 nA so that its four tail units carry the row's
 four levels of ``int``, from which the dark current and the efficiency follow.
 The bench then runs the model in Icarus and the transistor row in ngspice over
 the same standard frame with the pixels at k x 0.625 nA, and compares the
-correlated signals. The worst pixel differs by 0.17 % of full scale at tt and
-0.35 % at ff_hot. The model's own bench (``model/sbdi_row_tb.sv``, run by
+correlated signals. The worst pixel differs by 0.23 % of full scale at tt and
+0.42 % at ff_hot. The model's own bench (``model/sbdi_row_tb.sv``, run by
 ``make test``) checks two frames against worked answers with ideal
 parameters.
 
@@ -627,13 +736,11 @@ Unmet items
        10 Mohm shunt needs far more current than 0.3 uW allows, and reset and
        read alone exceed 400 e (Noise above, and the three input-noise
        attempt records)
-   * - first frame after power-up (own rows)
-     - 15.3 % and 28.7 % at tt, 17.6 % and 32.3 % at worst
-     - The level of ``out`` settles with Cm n Vt over the photocurrent, about
-       16 us at 0.625 nA, and the bleed line takes tens of microseconds to
-       settle. Three recorded remedies each disturbed normal frames or left
-       ``det`` lifted (design notes, Start-up after the supply ramp). The row
-       is usable from the third frame.
+   * - first frame after power-up on mismatch samples (own row)
+     - 1.50 % at ff_hot after a 1 us ramp, in one of three samples
+     - One preset serves every pixel while mismatch moves each pixel's own
+       level, and a pixel at 0.625 nA settles from that offset with a time
+       constant near 18 us (Start-up above, review finding SR1)
 
 Layout
 ------
@@ -642,9 +749,9 @@ Layout
 
 The shared half, pixels 0 and 1, their column discharges and the row clock are
 drawn by Magic scripts in ``layout/`` with the PDK's device generators. The
-core covers 21,247 um2 (262 um by 81 um), has no DRC error in the PDK's
+core covers 24,389 um2 (280 um by 87 um), has no DRC error in the PDK's
 KLayout deck or in Magic's full rules, and matches its schematic in LVS
-(37 devices, 11 ports). Each pixel's MP and MN are drawn as the same
+(59 devices, 12 ports). Each pixel's MP and MN are drawn as the same
 generator units as the fingers of MPS and MNS, in the same orientation and
 with the same dummies and surroundings. A drawn pixel is 88 um wide, where the
 row's line loads were estimated for a 30 um pitch (design notes, Pitch of the
@@ -696,8 +803,10 @@ Column bleed
     half, holds the follower current at the sample. It conducts only while a
     follower drives the column, about 7 nW a pixel over the frame at 1.8 V,
     but it raises the read part of the noise from 177 e to 419 e (review
-    finding LR3), and its bias line needs 7 pF of decoupling against the
-    column kicks.
+    finding LR3). Its bias line runs at 80 nA, so that it settles within
+    the power-up clear, and needs 14 pF of decoupling against the column
+    kicks, half of it to vss (design notes, Bleed line kicked again at
+    80 nA).
 
 Low-threshold select
     The select is a transmission gate of low-threshold devices. With the
@@ -714,7 +823,7 @@ Power-up clear
     charge of the Miller capacitor held ``out`` low until the photocurrent took
     it off ``det``, and the first two frames were lost. A clear input,
     asserted while the supply comes up, holds ``det`` at ``vdet`` and ``out``
-    at a preset level made by a replica of the injection device at 0.625 nA,
+    at a preset level made by a replica of the injection device at 0.7 nA,
     and drives the mirror and bleed lines harder. It adds one pin, three
     switches a pixel and fourteen devices at the row end, and draws current
     only while it is asserted. The bias units on ``ibias`` were shortened from

@@ -16,9 +16,12 @@ against the tools, which gave IR1 to IR5. The drawn core, the model and the
 datasheet were read in the same way, which gave LR5 to LR10. The power-up
 clear, a new input and new lines, was reviewed before it was drawn by a
 reviewer who had no part in it, with the schematic, the benches and the
-designer's figures, which gave CR1 to CR4. The state column gives the result of the
-``signoff run signoff/row.toml`` and ``signoff run signoff/core.toml`` whose
-figures the README lists, with the row's leaves extracted from their layout.
+designer's figures, which gave CR1 to CR4. The longer settling after the
+clear, a change of the power-up timing, was reviewed in the same way with
+the start-up figures, which gave SR1 to SR5. The state column gives the
+result of the ``signoff run signoff/row.toml`` and ``signoff run
+signoff/core.toml`` whose figures the README lists, with the row's leaves
+extracted from their layout.
 
 .. list-table::
    :header-rows: 1
@@ -247,12 +250,19 @@ figures the README lists, with the row's leaves extracted from their layout.
        7 to 34 mV above ``vdet`` at the first reset-level read.
      - Blocks the start-up rows and the release
      - A power-up clear on a new input ``clr_b``: ``det`` held at ``vdet``
-       and ``out`` at a preset level of a pixel at 0.625 nA, x joined to the
-       mirror line, the bleed line boosted, and the ``ibias`` units halved in
-       length. Normal frames are unchanged (design notes, Power-up clear).
+       and ``out`` at a preset level of a pixel at about 0.7 nA, x joined to
+       the mirror line, the bleed line boosted, and the ``ibias`` units
+       halved in length. The bleed line's decoupling was doubled, half of it
+       to vss, once the first CI run with the clear lost the output swing at
+       the cold corners (design notes, Bleed line kicked again at 80 nA).
+       Normal frames at tt move by at most 0.098 % of full scale (design
+       notes, Power-up clear).
      - ``startup`` bench, own rows ``startup_low``, ``startup_mid`` and
        ``startup_high``; frame bench with and without the clear
-     - FIGURE_STARTUP
+     - Closed: in the sign-off run of ``.ci/run`` on a clean clone
+       (2026-12-22) the first frame is within 0.85 % at 0.625 nA, 0.28 % at
+       1.25 and 2 nA and 0.37 % at 5 nA after ramps of 1 us, 10 us and
+       1 ms, every corner met; on mismatch samples see SR1
    * - LR7
      - The detector-bias spread rose from 0.76 to 0.96 mV^2 with the lead
        capacitor, and the cause was not shown.
@@ -276,7 +286,9 @@ figures the README lists, with the row's leaves extracted from their layout.
        with kTC.
      - ``noise`` bench, ``amplifier_decade_*_e``,
        ``amplifier_below_100hz_e``, ``correlated_double_read_e``
-     - FIGURE_NOISE
+     - Closed: at tt in the same run the amplifier part is 1193 e, 551 e
+       of it below 100 Hz, and the correlated double read gives 1332 e
+       against 1298 e for one read with kTC
    * - LR9
      - ``make`` fails on a fresh clone, because the ``frame`` target and the
        other simulating targets outside CI do not build the layouts that the
@@ -285,7 +297,8 @@ figures the README lists, with the row's leaves extracted from their layout.
      - Every target that simulates (``frame``, ``crossings``, ``transfer``,
        ``noise-power``) depends on ``layout``.
      - ``make`` on a fresh clone
-     - FIGURE_MAKE
+     - Closed: ``make`` on a fresh clone (2026-12-22) built the layouts and
+       printed the frame at tt, function error 0.497 %
    * - LR10
      - The datasheet stated ``vdet`` from 0.25 to 0.5 V with the offset within
        1.4 mV, while at 0.25 V the offset reaches 4.4 mV at fs_cold, a dark
@@ -297,7 +310,9 @@ figures the README lists, with the row's leaves extracted from their layout.
        range and is not built.
      - ``signoff sim signoff/row.toml efficiency --at vdet_bias=0.25,0.5``
        at the five corners
-     - FIGURE_OFFSET
+     - Closed: within 1 mV at every corner from about 0.39 to 0.43 V, and
+       up to +4.36 mV (fs_cold, 0.25 V) and -1.57 mV (sf_cold, 0.5 V) at the
+       ends of the range, as the datasheet states
    * - CR1
      - A detector shorted to ground through 1 kOhm during the clear pulls its
        ``det`` and the ``vdet`` line down, its MP takes the tail current and
@@ -325,11 +340,13 @@ figures the README lists, with the row's leaves extracted from their layout.
        one of six mismatch samples there.
      - Degrades margin
      - The ``startup`` bench now has pixels at 1.25 and 2 nA and an own row
-       ``startup_mid``. The datasheet asks for 8 us from the clear's release
-       to the first release of ``rst_b`` and gives the margin that 12 us
-       buys (-0.51 % in the same case).
+       ``startup_mid``. The preset was later raised to the level of 0.7 nA
+       (design notes, Preset level raised), and the datasheet now asks for
+       12 us from the clear's release to the first release of ``rst_b``
+       (Settling after the clear). The same case reads -0.71 % with 8 us
+       and -0.36 % with 12 us on the extracted leaves.
      - Own row ``startup_mid`` at every corner
-     - FIGURE_MID
+     - Closed: 0.28 % at worst (ff_hot, 1 ms ramp) in the sign-off run
    * - CR3
      - Breaking the timing costs more than 1 %: ``rst_b`` high during the
        clear (+2.5 % at 0.625 nA), the clear released with ``rst_b``
@@ -351,8 +368,55 @@ figures the README lists, with the row's leaves extracted from their layout.
        in the fourth frame (32.0, 10.7, 8.0 and 7.2 mV).
      - Documentation, below the range
      - Stated in the datasheet. Before the clear the same pixels read
-       -3.6 % and -9.9 %.
+       -3.6 % and -9.9 %. With the preset later raised to the level of
+       0.7 nA the first frame reads +1.8 to +3.1 % at 0 nA and +0.6 to
+       +1.6 % at 0.3125 nA over the five corners (schematic).
      - Hand runs of the ``startup`` deck on the schematic
+     - Closed
+   * - SR1
+     - With mismatch the first frame at 0.625 nA misses 1 % at ff_hot after
+       a 1 us ramp with 12 us of settling: 1.50 % in one of three samples
+       (0.997 % and 0.995 % in the others), while pixels at the same current
+       in one sample spread by 0.4 to 0.9 %.
+     - Degrades the first frame on real parts
+     - Not fixed. One preset serves every pixel, while each pixel's own
+       level moves with its mismatch, and a pixel at 0.625 nA settles from
+       that offset with a time constant near 18 us. A longer settling helps
+       only as that exponential. The case is an own row,
+       ``startup_low_mismatch``, unmet and in ``signoff/pending``, and the
+       datasheet states it.
+     - ``startup_low_mismatch``, three samples at ff_hot after a 1 us ramp
+     - Open, 1.50 % in the sign-off run, in ``signoff/pending``
+   * - SR2
+     - Without mismatch the margin is about 0.1 %: +0.89 % at ff_hot after a
+       1 ms ramp with ``vdet`` at 0.5 V.
+     - Degrades margin
+     - Stated in the datasheet.
+     - Hand run of the ``startup`` deck with 12 us of settling
+     - Closed, stated
+   * - SR3
+     - The start-up rows ran after a 10 us ramp only, the ramp whose own
+       disturbances offset the common error that the clear's release
+       leaves (0.58 % at ff_hot against 0.81 % and 0.85 % after 1 us and
+       1 ms ramps).
+     - The rows hide the cases that hosts meet
+     - The start-up rows run after ramps of 1 us, 10 us and 1 ms at every
+       corner.
+     - ``startup_low``, ``startup_mid``, ``startup_high``
+     - Closed: 0.85 % at worst (ff_hot, 1 ms ramp) in the sign-off run
+   * - SR4
+     - A host built to the earlier 8 us of settling misses 1 % at ff_hot
+       after ramps of 1 to 5 us (+1.14 to +1.24 %).
+     - Change of the host interface
+     - The datasheet gives 12 us and states that it replaces 8 us, with the
+       cost of 8 us.
+     - Reading the datasheet
+     - Closed
+   * - SR5
+     - The datasheet quoted figures of the 8 us runs as those of 12 us.
+     - Documentation
+     - The start-up figures are taken from the sign-off run with 12 us.
+     - Reading the datasheet
      - Closed
    * - IR1
      - Once the leaves are drawn the row benches simulate the extracted

@@ -232,7 +232,8 @@ of that diode, so that the follower takes the nVt ln 2 of the replica's double
 density back off. The preset then lies within -7 to +10 mV of the level of a
 pixel at 0.625 nA over the five corners at ``vdet`` = 0.42 V, and within
 -15 to +11 mV over the whole ``vdet`` range (operating points with the clear
-held, on the schematic). Three more parts were needed on the way, each found
+held, on the schematic). The follower has since grown to 10 fingers (Preset level
+raised). Three more parts were needed on the way, each found
 in hand runs of the ``startup`` deck on the schematic with the changed cells
 in a copy:
 
@@ -278,59 +279,218 @@ tt, on the extracted leaves, was run on the row without the clear (commit
    * - 0
      - 0
      - 8.351 mV
-     - 8.356 mV
+     - 8.995 mV
    * - 1
      - 0.625 nA
      - 92.020 mV
-     - 92.039 mV
+     - 92.678 mV
    * - 2
      - 1.25 nA
      - 180.68 mV
-     - 180.70 mV
+     - 181.36 mV
    * - 3
      - 1.875 nA
      - 269.82 mV
-     - 269.85 mV
+     - 270.53 mV
    * - 4
      - 2.5 nA
      - 359.40 mV
-     - 359.43 mV
+     - 360.14 mV
    * - 5
      - 3.125 nA
      - 449.31 mV
-     - 449.34 mV
+     - 450.06 mV
    * - 6
      - 3.75 nA
      - 539.38 mV
-     - 539.41 mV
+     - 540.15 mV
    * - 7
      - 4.375 nA
      - 629.53 mV
-     - 629.57 mV
+     - 630.32 mV
 
-The largest move is 0.04 mV, 0.005 % of full scale. The function error is
-0.497 % and 0.496 %, and the power rises from 0.258 to 0.272 uW a pixel, all
+The largest move is 0.79 mV, 0.098 % of full scale. With the first drawing
+of the clear, whose bleed line had 7 pF, it was 0.04 mV, so nearly all of the
+move comes from the bleed line's larger decoupling (Bleed line kicked again at
+80 nA), which leaves less of the read kicks on the samples. Every signal
+rises by 0.64 to 0.79 mV, in step with its level. The function error is
+0.497 % in both runs, and the power rises from 0.258 to 0.271 uW a pixel, all
 of it the bleed bias.
 
-The first frame of the ``startup`` bench after a 10 us ramp, with the clear
-released 2 us and the reset 10 us after the ramp, is within 0.5 % of full
-scale at every corner at 0.625, 1.25, 2 and 5 nA on the schematic
-(``signoff sim signoff/row.toml startup --schematic`` at the five corners).
-On the drawn leaves at tt it is 0.41 % at 0.625 nA, 0.30 % at 1.25 and 2 nA
-and 0.05 % at 5 nA, and with a 1 ms ramp, whose clear ends 2 us after the ramp
-(``--at ramp=1m``), 0.52 %, 0.18 % and 0.11 % (``signoff sim signoff/row.toml
-startup --corner tt``, 2026-12-22). The figures at every corner are those of
-the sign-off run in the datasheet.
-Hand runs on the schematic give the margins of the timing: released 1 to 4 us
-after a 10 us ramp, 0.78 % at worst (ff_hot, 4 us); after a 1 us ramp the
-clear must be held longer, and with 12 us from the start of the ramp the
-first frame is within 0.51 %; ``vdet`` at 0.25 and 0.5 V, within 0.48 %.
+With the clear as first drawn (7 pF on the bleed line, preset at the level
+of 0.625 nA), the first frame of the ``startup`` bench after a 10 us ramp,
+with the clear released 2 us and the reset 10 us after the ramp, was within
+0.5 % of full scale at every corner at 0.625, 1.25, 2 and 5 nA on the
+schematic (``signoff sim signoff/row.toml startup --schematic`` at the five
+corners). Hand runs on that schematic gave the margins of the timing:
+released 1 to 4 us after a 10 us ramp, 0.78 % at worst (ff_hot, 4 us); after
+a 1 us ramp the clear must be held longer, and with 12 us from the start of
+the ramp the first frame was within 0.51 %; ``vdet`` at 0.25 and 0.5 V,
+within 0.48 %. On the drawn leaves at tt, with the bleed line and the preset
+as they stand (the sections below) and 8 us from the clear's release to the
+first reset, the first frame is within 0.39 % at 0.625 nA, 0.39 % at 1.25 and
+2 nA and 0.21 % at 5 nA, and with a 1 ms ramp, whose clear ends 2 us after
+the ramp (``--at ramp=1m``), 0.77 %, 0.17 % and 0.27 % (``signoff sim
+signoff/row.toml startup --corner tt``, 2026-12-22). With the 12 us that the
+timing now asks for (Settling after the clear), the 1 ms ramp gives 0.51 %,
+0.10 % and 0.24 % at tt. The figures at every corner are those of the
+sign-off run in the datasheet.
 
 A downward step of ``vdet`` by 50 mV, with the detector common following it,
 is benign. The frame that starts 68 us after the step agrees within 0.02 mV
 with a row held at 0.37 V throughout, at 0.625 and 5 nA, because ``det``,
 ``out`` and the tail all move by the step and the charge of the Miller
 capacitor does not change.
+
+Bleed line kicked again at 80 nA
+--------------------------------
+
+The first CI run with the clear (``.ci/run`` on a clean clone, 2026-12-22)
+failed the output swing: 0.030 V at ss_cold and 0.034 V at sf_cold and
+fs_cold against at least 0.8 V. On the extracted leaves at ss_cold the first
+read step was 29.69 mV and the second 32.44 mV, while the later steps agree
+within 1 mV, so the three-point fit of the swing measurement missed 1 % at
+once. The bleed line is still kicked by every read (Bleed bias kicked by the
+columns), and with its bias raised from 20 to 80 nA for the clear the line
+returns within about one read period (7 pF n Vt over 80 nA, about 3 us). The
+shift that the kicks leave then lands between the first two reads instead of
+spreading over the frame, which the shorter step at 20 nA in the table below
+bears out. An ideal 1 nF on the line removed the short step
+entirely. Hand runs of the ``swing`` deck at ss_cold and of the ``startup``
+deck at the five corners, on the schematic, weighed the remedies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bleed line
+     - First step short by
+     - Worst first frame
+   * - 80 nA, 7 pF to vdd (as in CI)
+     - 2.0 mV
+     - 0.49 %
+   * - 20 nA, 7 pF to vdd
+     - 0.6 mV
+     - 1.36 %
+   * - 40 nA, 7 pF to vdd
+     - 1.4 mV
+     - 0.62 %
+   * - 80 nA, 14 pF to vdd
+     - 0.8 mV
+     - 0.95 %
+   * - 80 nA, 7 pF to vdd and 7 pF to vss
+     - 0.8 mV
+     - 0.85 %
+   * - as above, booster doubled to 24 units
+     - 0.43 mV
+     - 0.55 %
+   * - 7 pF to vdd and 14 pF to vss, booster 24 units
+     - 0.15 mV
+     - 0.80 %
+
+On the row as in CI the extraction added 0.75 mV to the short step. The line now has 7 pF to
+vdd and 7 pF to vss, PMOS in accumulation in a well of its own at vss, and
+the clear's bleed booster has 24 units. With the other leaves extracted and
+this shared half on its schematic the first step is 0.62 mV short at ss_cold
+and the linear swing is 0.879 V (0.961 V at sf_cold, 0.953 V at fs_cold); the
+worst first frame over the five corners is 0.63 % at 0.625 nA (ff_hot). The
+figures of the drawn row are those of the sign-off run in the datasheet.
+
+Preset level raised
+-------------------
+
+With the bleed line mended, the case that the review of the clear found to
+have the least margin (sf, 70 C, 1.62 V, ``vdet`` 0.5 V) lost 1.00 % at 2 nA
+in the first frame, against 0.85 % before, on the schematic. All eight
+pixels moved by about -1.2 mV together, which points at the read path, while
+the pixels at 1.25 and 2 nA lost 7 to 8 mV on their own. Those pixels start
+at the preset, the level of a pixel at 0.625 nA, and climb to their own level
+over the Miller capacitance at their photocurrent, with a time constant of
+Cm n Vt over the photocurrent, about 6 us at 2 nA and 70 C, so the 8 us from
+the clear's release to the first reset do not suffice. A preset between the
+ends of the range shares the error between pixels that climb and pixels that
+fall. The follower of the preset sets its level: with n fingers it runs at
+16/n times the density of its replica diode, and the preset sits at the
+level of a pixel at n times 78 pA. Hand runs of the
+``startup`` deck on the schematic, first frame against the third, worst
+pixel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower
+     - Preset level
+     - 0.625 nA, five corners
+     - 1.25 and 2 nA, five corners
+     - 2 nA, sf, 70 C, 1.62 V, 0.5 V
+   * - 8 fingers
+     - 0.625 nA
+     - 0.51 %
+     - 0.55 %
+     - 1.00 %
+   * - 10 fingers
+     - 0.78 nA
+     - 0.70 %
+     - 0.45 %
+     - 0.84 %
+   * - 11 fingers
+     - 0.86 nA
+     - 0.77 %
+     - 0.42 %
+     - 0.77 %
+
+The worst pixel at 0.625 nA is at ff_hot, where the preset sits highest, and
+the extraction adds about 0.2 % there: with 10 fingers the drawn leaves gave
+0.88 % at ff_hot and 0.64 % in the sf case. The follower now has 9 fingers,
+which puts the preset at the level of a pixel at about 0.7 nA. On the
+extracted leaves, with 8 us from the clear's release to the first reset, it
+gives 0.81 % at 0.625 nA (ff_hot) and at most 0.39 % at
+1.25 and 2 nA over the five corners, 0.71 % at 2 nA in the sf case, and
+0.77 % at tt with a 1 ms ramp (``signoff sim signoff/row.toml startup``, at
+the five corners, at ``--corner sf_cold --at temp=70 --at vdd=1.62 --at
+vdet_bias=0.5`` and at ``--corner tt --at ramp=1m``, 2026-12-22). With 10
+fingers on the schematic the first frame stays within 0.72 % at every corner
+with ``vdet`` at 0.25 and at 0.5 V (``--at vdet_bias=0.25,0.5``).
+
+With a 1 ms ramp every pixel reads about 0.45 % high together. Probes in a
+copy of the ``startup`` deck (extracted leaves, tt) put the bleed line 3.7 mV
+below its settled level at the first reset-level read and ``ibias`` 1.8 mV
+above it, so the bleeds draw less current at that read. The likely source is
+the booster: when the clear lets go of its 24 units their drains rise to
+vdd and kick the ``ibias`` line through their overlap capacitance. After a
+10 us ramp the same probes show the bleed line 0.8 mV high instead. Steering
+the booster's current elsewhere, in place of opening its drain, would remove
+that kick and is not built.
+
+Settling after the clear
+------------------------
+
+The start-up rows ran with a 10 us ramp only. Runs of the ``startup`` deck at
+other ramps, on the extracted leaves with 8 us from the clear's release to the
+first reset, missed 1 % at ff_hot at 0.625 nA: +1.24 % after a 1 us ramp,
++1.22 % after 2 us and +1.14 % after 5 us (``--corner ff_hot --at
+ramp=1u``, ``2u``, ``5u``). In all of them every pixel read 0.3 to 0.45 % high
+together, on top of the 0.625 nA pixel's own excess at ff_hot, where the
+preset sits highest; after a 10 us ramp the ramp's own disturbances offset
+the common part (Preset level raised). With 12 us of settling, in a copy of
+the deck with the first frame 4 us later, the first frame was within 0.81 %
+after a 1 us ramp and 0.85 % after a 1 ms ramp at ff_hot, 0.49 % and 0.51 %
+at tt, and the pixel at 2 nA in the sf case read -0.36 % against -0.71 %.
+The power-up timing now asks for 12 us, and the ``startup`` deck uses it.
+The common part was not removed in the circuit. Switching the booster's
+gates to vdd through a series switch from ``ibias``, tried on the schematic
+in place of opening its drain, lost 10 to 33 % in the first frame at tt and
+ff_hot. Probes showed ``ibias`` at 0.18 V in place of 0 V halfway up the ramp
+and the tail at 0.36 V in place of 1.30 V when the clear let go, so the
+booster's gates on ``ibias`` had been holding the line low while the supply
+rose, and that had started the tail. It was not taken further.
+
+The review of this change (SR1 to SR5) ran the deck on three mismatch samples
+at ff_hot after a 1 us ramp: the worst pixel at 0.625 nA read 0.997 %,
+0.995 % and 1.50 % high, and pixels at the same current in one sample spread
+by 0.4 to 0.9 %. The start-up rows now run after ramps of 1 us, 10 us and
+1 ms, and the mismatch case is an own row, ``startup_low_mismatch``, which is
+unmet. A preset that follows each pixel's own level, rather than one level
+for the row, would be needed to close it, and is not built.
 
 Clock check of the model's bench
 --------------------------------
@@ -385,15 +545,15 @@ Corner crossings
 
 Each block's shortest bench was run once at the crossings that the supply and
 temperature ranges allow, with the leaves extracted and no mismatch, by
-``make crossings`` on 2026-12-22 after the lead capacitor was added to the
-shared half (logs in build/crossings). The benches are
-``mirror`` for the shared half, ``loop`` for the pixel half, ``swing`` for the
-frontend and the column discharge, ``frame`` for the row clock and the whole
-row, and ``efficiency`` for a pixel with the shared half. The crossings are
-ff at 70 C and 1.62 V (``--corner ff_hot --at vdd=1.62``), ss at 70 C and
-1.62 V (``--corner ss_cold --at temp=70``), and two corners of
-``crossings/passives.toml``: ss at 1.62 V and 0 C with low resistance and
-capacitance, and ff at 1.98 V and 70 C with high resistance and capacitance.
+``make crossings`` on 2026-12-22 on the row with the power-up clear as it
+stands (logs in build/crossings). The benches are ``mirror`` for the shared
+half, ``loop`` for the pixel half, ``swing`` for the frontend and the column
+discharge, ``frame`` for the row clock and the whole row, and ``efficiency``
+for a pixel with the shared half. The crossings are ff at 70 C and 1.62 V
+(``--corner ff_hot --at vdd=1.62``), ss at 70 C and 1.62 V (``--corner
+ss_cold --at temp=70``), and two corners of ``crossings/passives.toml``: ss
+at 1.62 V and 0 C with low resistance and capacitance, and ff at 1.98 V and
+70 C with high resistance and capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -419,20 +579,20 @@ capacitance, and ff at 1.98 V and 70 C with high resistance and capacitance.
      - -0.08
      - -0.52
    * - loop_stability (deg)
-     - 65.9
-     - 66.2
-     - 64.3
+     - 65.8
      - 66.1
+     - 64.2
+     - 66.0
    * - common_mode_stability (deg)
-     - 62.3
-     - 63.4
-     - 61.9
-     - 63.4
+     - 62.1
+     - 63.3
+     - 61.7
+     - 63.3
    * - overrange_common_mode_stability (deg)
+     - 49.0
+     - 51.0
      - 49.1
-     - 51.1
-     - 49.3
-     - 51.1
+     - 51.0
    * - shared_mirror_damping (dB)
      - 0
      - 0
@@ -441,34 +601,35 @@ capacitance, and ff at 1.98 V and 70 C with high resistance and capacitance.
    * - output_swing (V)
      - 1.01
      - 0.87
-     - 0.93
+     - 0.94
      - 0.87
    * - output_inl (%)
-     - 0.23
+     - 0.12
+     - 0.06
+     - 0.10
      - 0.21
-     - 0.30
-     - 0.33
    * - column_settling_both (mV)
-     - 0.69
-     - 0.84
-     - 0.37
-     - 0.71
+     - 0.58
+     - 0.94
+     - 0.46
+     - 0.48
    * - function_corners (%)
      - 0.69
      - 0.41
-     - 0.40
+     - 0.41
      - 0.55
    * - power_per_pixel (uW)
-     - 0.228
-     - 0.227
-     - 0.222
-     - 0.297
+     - 0.244
+     - 0.239
+     - 0.234
+     - 0.324
 
 Every block keeps working at the crossings, and every row that is met at the
 five corners is met there, the common-mode margin over range included. The
-power at ff with high passives (0.297 uW) is not a row, since the
-specification gives power at the typical corner only, but it leaves little
-room.
+power at ff with high passives is 0.324 uW, over 0.3 uW, so ``make
+crossings`` ends with an error there. It is not a row, since the
+specification gives power at the typical corner only (0.271 uW), and it rose
+from 0.297 uW before the clear, all of it the bleed bias at 80 nA.
 
 Matching across the global lines
 --------------------------------

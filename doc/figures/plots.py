@@ -184,9 +184,12 @@ def footnote(figure, folders, shown, extra=""):
     kinds = {netlist(folder) for folder in folders}
     if len(kinds) != 1:
         raise InputError(f"the runs of one figure mix netlists ({', '.join(sorted(kinds))})")
-    places = {os.path.basename(folder): conditions(folder) for folder in folders}
     text = f"{kinds.pop().capitalize()}, sign-off run."
     if shown:
+        # the folders of the corners shown come in the same order as the corners
+        if len(folders) != len(shown):
+            raise InputError(f"{len(shown)} corners shown for {len(folders)} runs")
+        places = {corner: conditions(folder) for corner, folder in zip(shown, folders)}
         text += " " + "; ".join(f"{corner} at {places[corner]}" for corner in shown) + "."
     text += extra
     figure.text(0.01, 0.01, text, fontsize=6, color="0.3", ha="left", va="bottom", wrap=True)
@@ -539,7 +542,8 @@ def noise_figure(record_path):
 # start-up
 
 def startup_run(corner):
-    folder = run_folder("startup", corner)
+    # the start-up rows run after three ramps; the plot shows the 10 us one
+    folder = run_folder("startup", f"{corner}_ramp_10u")
     table = read_table(os.path.join(folder, "startup.txt"))
     run = {"folder": folder}
     for name in ("photocurrent", "first_frame", "third_frame"):

@@ -16,10 +16,11 @@ there is no static column load.
  +-+----+-------+   tail   +---+------+     +---+------+
  | sbdi_shared  |==========| pixel 0  | ... | pixel 7  |
  | tail, MPS,   |  mirror  | half +   |     | half +   |
- | MNS, shift   |==========| frontend |     | frontend |
- +------+-------+          +---+------+     +---+------+
+ | MNS, shift,  |==========| frontend |     | frontend |
+ | preset       |  preset  |          |     |          |
+ +------+-------+==========+---+------+     +---+------+
         | bleed                |                |
- rst_b, sel -> row_clock -> sel_b               |
+ rst_b, sel, clr_b -> row_clock -> sel_b, clr   |
  dyrst -------------> column_discharge (x8)     |
                               col0   ...      col7 -> 1 pF each
 ```
@@ -28,13 +29,16 @@ The loop of a pixel runs from `det` through the PMOS input MP of
 `sbdi_half` (the shared reference input MPS takes `vdet`) to `out`, which
 drives the gate of the NMOS injection device in `sbdi_frontend`. The injection
 device carries the detector current from the integration node, which a PMOS
-reset has charged to vdd, into `det`. The circuits are hand-written SPICE in
-`cells/`, one block a file.
+reset has charged to vdd, into `det`. A power-up clear from the host
+(`clr_b`, asserted low) holds every `det` at `vdet` and every `out` at a
+preset level while the supply comes up, so that the first frame after
+power-up is valid. The circuits are hand-written SPICE in `cells/`, one block
+a file.
 
 ## Results
 
 Figures of `signoff run signoff/row.toml` and `signoff run signoff/core.toml`,
-run on 2026-12-22 over the five corners of the specification (tt; ss, 1.62 V,
+run by `.ci/run` on a clean clone on 2026-12-22 over the five corners of the specification (tt; ss, 1.62 V,
 0 C; ff, 1.98 V, 70 C; sf and fs, 1.62 V, 0 C). Every row of the row
 configuration simulates the five leaves as extracted from their layout
 (capacitance only), inside the schematic parents `sbdi_pixel` and `sbdi_row`,
@@ -47,37 +51,39 @@ leaves, with the row on the extracted leaves.
 |---|---|---|---|---|---|
 | injection efficiency, 1 to 5 nA | 0.95 min | 0.990 | 0.989 | ff_hot | extracted leaves |
 | injection efficiency at 1 nA (stretch) | 0.95 min | 0.977 | 0.975 | ff_hot | extracted leaves |
-| detector-bias spread, pooled variance | 36 mV^2 max | 0.96 mV^2 | | tt, 30 samples | extracted leaves |
-| linear output swing | 0.8 V min | 0.98 V | 0.87 V | ss_cold | extracted leaves |
-| output INL | 1 % max | 0.29 % | 0.40 % | sf_cold | extracted leaves |
-| column settling, 500 to 550 ns | 5 mV max | 0.25 mV | 0.36 mV | ff_hot | extracted leaves |
+| detector-bias spread, pooled variance | 36 mV^2 max | 0.98 mV^2 | | tt, 30 samples | extracted leaves |
+| linear output swing | 0.8 V min | 0.98 V | 0.88 V | ss_cold | extracted leaves |
+| output INL | 1 % max | 0.15 % | 0.19 % | ff_hot | extracted leaves |
+| column settling, 500 to 550 ns | 5 mV max | 0.28 mV | 0.28 mV | tt | extracted leaves |
 | input-referred noise | 400 e max | 1298 e, missed (out of reach) | | tt | extracted leaves |
-| power per pixel | 0.3 uW max | 0.258 uW | | tt | extracted leaves |
+| power per pixel | 0.3 uW max | 0.271 uW | | tt | extracted leaves |
 | function error, typical | 2 % max | 0.50 % | | tt | extracted leaves |
-| function error, every corner | 2 % max | 0.50 % | 0.70 % | ff_hot | extracted leaves |
-| loop phase margin, 0.5 to 10 nA | 45 deg min | 65.0 deg | 64.3 deg | sf_cold | extracted leaves |
-| model agreement | 1 % max | 0.17 % | 0.35 % | ff_hot | model against extracted leaves |
+| function error, every corner | 2 % max | 0.50 % | 0.69 % | ff_hot | extracted leaves |
+| loop phase margin, 0.5 to 10 nA | 45 deg min | 64.9 deg | 64.2 deg | sf_cold | extracted leaves |
+| model agreement | 1 % max | 0.23 % | 0.42 % | ff_hot | model against extracted leaves |
 
 Rows of the project's own, from the same runs:
 
 | row | limit | tt | worst | where | netlist |
 |---|---|---|---|---|---|
-| efficiency on 30 mismatch samples | 0.95 min | | 0.988 | tt, 30 samples | extracted leaves |
+| efficiency on 30 mismatch samples | 0.95 min | | 0.989 | tt, 30 samples | extracted leaves |
 | detector offset at 2.5 nA, vdet 0.42 V | +-1 mV | -0.28 mV | -0.52 mV | ff_hot | extracted leaves |
-| column settling, 450 or 550 ns | 5 mV max | 0.51 mV | 0.69 mV | ff_hot | extracted leaves |
-| common-mode loop phase margin | 45 deg min | 62.7 deg | 62.4 deg | ff_hot | extracted leaves |
+| column settling, 450 or 550 ns | 5 mV max | 0.54 mV | 0.55 mV | ss_cold | extracted leaves |
+| common-mode loop phase margin | 45 deg min | 62.6 deg | 62.2 deg | fs_cold | extracted leaves |
 | shared mirror peaking | 1 dB max | 0 dB | 0 dB | every corner | extracted leaves |
-| over-range recovery | 1 % max | 0.17 % | 0.40 % | ff_hot | extracted leaves |
-| over-range neighbours | 1 % max | 0.07 % | 0.08 % | ff_hot | extracted leaves |
-| common-mode loop margin at 15 and 20 nA | 45 deg min | 50.3 deg | 49.2 deg | ff_hot | extracted leaves |
-| first frame after power-up, 0.625 nA | 1 % max | 15.3 % | 17.6 %, missed | ff_hot | extracted leaves |
-| first frame after power-up, 5 nA | 1 % max | 28.7 % | 32.3 %, missed | sf_cold | extracted leaves |
-| core column settling, 450 or 550 ns (drawn core) | 5 mV max | 0.50 mV | 0.67 mV | ff_hot | extracted core |
+| over-range recovery | 1 % max | 0.14 % | 0.36 % | ff_hot | extracted leaves |
+| over-range neighbours | 1 % max | 0.05 % | 0.06 % | ff_hot | extracted leaves |
+| common-mode loop margin at 15 and 20 nA | 45 deg min | 50.2 deg | 49.1 deg | ff_hot | extracted leaves |
+| first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms | 1 % max | 0.51 % | 0.85 % | ff_hot, 1 ms | extracted leaves |
+| first frame after power-up, 1.25 and 2 nA | 1 % max | 0.18 % | 0.28 % | ff_hot, 1 ms | extracted leaves |
+| first frame after power-up, 5 nA | 1 % max | 0.24 % | 0.37 % | ff_hot, 1 ms | extracted leaves |
+| first frame at 0.625 nA on three mismatch samples | 1 % max | | 1.50 %, missed | ff_hot, 1 us, sample 3 | extracted leaves |
+| core column settling, 450 or 550 ns (drawn core) | 5 mV max | 0.60 mV | 0.62 mV | ss_cold | extracted core |
 
 The drawn core (shared half, pixels 0 and 1, their column discharges and the
 row clock) has no DRC error in the kit's KLayout deck or in Magic's full rules,
-matches its schematic in LVS (37 devices, 11 ports) and covers 21,247 um2
-(262 um by 81 um). Its planted fault, pixel 1 left off the mirror line, is
+matches its schematic in LVS (59 devices, 12 ports) and covers 24,389 um2
+(280 um by 87 um). Its planted fault, pixel 1 left off the mirror line, is
 caught by LVS. The row configuration carries two planted circuit faults: the
 Miller capacitor of `sbdi_half` returned to `tail` in its schematic and its
 layout script, caught by `loop_stability`, and pixel 5's mirror gate taken
@@ -85,13 +91,16 @@ from the bleed line in `sbdi_row`, caught by `model_agreement`.
 
 Each block's shortest bench was also run at the corner crossings (ff and ss at
 70 C and 1.62 V, and the passives set against the transistors), and every row
-met at the corners is met there (design notes, Corner crossings).
+met at the corners is met there. The power at ff with high passives,
+0.324 uW, is over 0.3 uW; the specification gives power at tt only (design
+notes, Corner crossings).
 
-The first frame after power-up is not within 1 %; the row is usable from
-the third frame after the reset is released (design notes, Start-up after the
-supply ramp). Everything not met is listed in `signoff/pending` with its best
-figure. The datasheet, `doc/datasheet.rst`, gives the pins, the operating
-conditions, the frame timing, these results with their curves, the noise
+With the power-up clear held for its time, the first frame after power-up
+is within 1 % of the settled frames at every corner after ramps of 1 us to
+1 ms, but on mismatch samples at ff_hot a pixel at 0.625 nA reads up to
+1.50 % high in it (datasheet, Start-up). Everything not met is listed in
+`signoff/pending` with its best figure. The datasheet, `doc/datasheet.rst`, gives the pins, the operating
+conditions, the frame timing with the power-up sequence, these results with their curves, the noise
 against power and the changes from the published circuit.
 
 ![the drawn core](doc/figures/core_layout.png)
