@@ -268,7 +268,7 @@ ramp.
      - standard frame
 
 For a 10 us ramp the clear ends 2 us after the ramp and the first reset is
-released 14 us after it. The settling replaces the 8 us of earlier issues of
+released 14 us after it. The settling replaces the 8 us of earlier versions of
 this datasheet: with 8 us of settling the first frame misses 1 % at ff_hot
 after a ramp of 1 to 5 us (+1.14 to +1.24 % at 0.625 nA), because every pixel
 still reads about 0.3 to 0.45 % high from the release of the clear, and only a
