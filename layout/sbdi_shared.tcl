@@ -130,6 +130,7 @@ set vy2 [expr {[lindex [place XMCB3 sky130_fd_pr__pfet_01v8 $vx $vy w 20 l 20 nf
 set bbox [place XMCB4 sky130_fd_pr__pfet_01v8 $vx $vy2 w 20 l 20 nf 1]
 set vright [lindex $bbox 2]
 set vtop [lindex $bbox 3]
+set vtaps [list [expr {$vy - 1.0}] [expr {$vy2 - 1.0}] [expr {$vtop + 0.5}]]
 
 # bias mirror: each row is 11 tail fingers with the other ibias units to their right
 set ey [expr {$py + $ph + 4.8}]
@@ -184,11 +185,13 @@ set qright [expr {$x - 0.65}]
 # it starts two fingers in, so that its drain line clears the bleed riser
 set hx [expr {$origin(XMBE1) + 2 * $shift_pitch}]
 set hy [expr {$by - 1.3}]
-set hright [lindex [place XMBE2 sky130_fd_pr__nfet_01v8 $hx $hy w 0.42 l 1 nf 12 topc 1 botc 0] 2]
+set fingers(XMBE2) 12
+set hright [lindex [place XMBE2 sky130_fd_pr__nfet_01v8 $hx $hy w 0.42 l 1 nf $fingers(XMBE2) topc 1 botc 0] 2]
 
 set qy [expr {$by + 2.3}]
 set followx [expr {[lindex [place XD2 sky130_fd_pr__nfet_01v8_lvt $qx $qy w 2 l 1 nf 4] 2] + 1.0}]
-set followright [lindex [place XF sky130_fd_pr__nfet_01v8_lvt $followx $qy w 2 l 1 nf 9] 2]
+set fingers(XF) 9
+set followright [lindex [place XF sky130_fd_pr__nfet_01v8_lvt $followx $qy w 2 l 1 nf $fingers(XF)] 2]
 set mbx [expr {$followright + 1.04}]
 set fsx [expr {$mbx + 5.3}]
 place XMBX sky130_fd_pr__nfet_01v8 $mbx $qy w 0.42 l 0.15 nf 1 topc 0
@@ -209,7 +212,7 @@ rect nwell [expr {$fx - 0.5}] [expr {$fy - 1.5}] [expr {$fright + 0.5}] [expr {$
 tap nsd $fx [expr {$fy - 1.0}] $fright [expr {$fy - 0.5}]
 tap nsd $fx [expr {$ftop + 0.5}] $fright [expr {$ftop + 1.0}]
 rect nwell [expr {$vx - 0.5}] [expr {$vy - 1.5}] [expr {$vright + 0.5}] [expr {$vtop + 1.5}]
-foreach y [list [expr {$vy - 1.0}] [expr {$vy2 - 1.0}] [expr {$vtop + 0.5}]] {
+foreach y $vtaps {
     tap nsd $vx $y $vright [expr {$y + 0.5}]
 }
 tap nsd $x0 [expr {$etop + 0.5}] $sright [expr {$etop + 1.0}]
@@ -306,7 +309,7 @@ foreach x [list $fx $fx2] {
 # decoupling to vss: strips and taps to a vss spine on the right, which climbs to the taps of the bleed row
 set spine [expr {$vright + 0.4}]
 rect metal1 $spine [expr {$vy - 1.0}] [expr {$spine + 0.4}] [expr {$by + 1.8}]
-foreach y [list [expr {$vy - 1.0}] [expr {$vy2 - 1.0}] [expr {$vtop + 0.5}]] {
+foreach y $vtaps {
     rect metal1 $vright $y $spine [expr {$y + 0.5}]
 }
 foreach y [list $vy $vy2] {
@@ -398,7 +401,7 @@ foreach name {XMBD XMBE1 XFB} {
 }
 
 # lower half of the diode: sources down to its tap, drains up to those of XMBE1 at the first drain
-for {set k 0} {$k <= 12} {incr k} {
+for {set k 0} {$k <= $fingers(XMBE2)} {incr k} {
     set strip [expr {$hx + $nstrip + $k * $shift_pitch}]
     if {$k % 2 == 0} {
         rect metal1 [expr {$strip - 0.115}] [expr {$hy - 0.5}] [expr {$strip + 0.115}] [expr {$hy + 0.2}]
@@ -407,7 +410,7 @@ for {set k 0} {$k <= 12} {incr k} {
     }
 }
 set first [expr {$hx + $nstrip + $shift_pitch}]
-set last [expr {$hx + $nstrip + 11 * $shift_pitch}]
+set last [expr {$hx + $nstrip + ($fingers(XMBE2) - 1) * $shift_pitch}]
 rect metal2 [expr {$first - 0.16}] [expr {$hy + 0.21}] [expr {$last + 0.16}] [expr {$hy + 0.47}]
 rect metal2 [expr {$first - 0.16}] [expr {$hy + 0.21}] [expr {$first + 0.16}] [expr {$by + 0.78}]
 
@@ -420,10 +423,10 @@ for {set k 0} {$k <= 4} {incr k} {
 rect metal2 [expr {$qx + $nstrip - 0.2}] [expr {$qy + 0.6}] [expr {$qx + $nstrip + 4 * $shift_pitch + 0.2}] [expr {$qy + 1.1}]
 rect metal2 [expr {$qx - 0.5}] [expr {$qy + 1.8}] [expr {$qx + $nstrip + 3 * $shift_pitch + 0.2}] [expr {$qy + 2.3}]
 rect metal2 [expr {$qx - 0.5}] [expr {$qy + 1.8}] [expr {$qx - 0.1}] [expr {$ry + 1.1}]
-for {set k 0} {$k <= 9} {incr k} {
+for {set k 0} {$k <= $fingers(XF)} {incr k} {
     via1 [expr {$followx + $nstrip + $k * $shift_pitch}] [expr {$qy + ($k % 2 == 0 ? 2.05 : 0.85)}]
 }
-rect metal2 [expr {$followx + $nstrip - 0.2}] [expr {$qy + 1.8}] [expr {$followx + $nstrip + 9 * $shift_pitch + 0.2}] [expr {$qy + 2.3}]
+rect metal2 [expr {$followx + $nstrip - 0.2}] [expr {$qy + 1.8}] [expr {$followx + $nstrip + $fingers(XF) * $shift_pitch + 0.2}] [expr {$qy + 2.3}]
 rect metal2 [expr {$followx + $nstrip + $shift_pitch - 0.2}] [expr {$qy + 0.6}] [expr {$fsx + 1.26}] [expr {$qy + 1.1}]
 
 # vdet diode: r1 on the lower line, vdet on the upper
