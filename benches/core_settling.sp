@@ -9,11 +9,11 @@ Rdet vdet_src vdet 500
 Vcom com 0 {vdet_bias}
 
 * the core's tail feeds five of the row's eleven units, so ibias is 5/11 of 20 nA
-* the column bleeds hang on ibias too, so the bleed diode is topped up to its row current of 80 nA
+* the column bleeds hang on ibias too, so the bleed diode is topped up to its row current of 20 nA
 Ibias ibias 0 9.0909n
 Vclr clr_src 0 {vdd}
 Rclr clr_src clr_b 500
-Ibleed 0 xcore.bleed 43.6364n
+Ibleed 0 xcore.bleed 10.9091n
 
 Xcore vdd 0 ibias vdet det0 det1 col0 col1 rst_b sel dyrst clr_b sbdi_core
 Xd0 det0 com detector iph={photocurrent}
@@ -33,23 +33,36 @@ Rdyrst dyrst_src dyrst 500
 Vsel sel_src 0 PULSE(0 {vdd} 2.5u 5n 5n 595n 4u)
 Rsel sel_src sel 500
 
+* select the row and end the reset for the bleed current in the operating point, released for the
+* transient; the integration nodes then sit at the clamp, so the followers leave column 0 to its bleed
+Vhigh high_level 0 {vdd}
+Rsel_hold sel high_level {hold}
+Rrst_hold rst_b high_level {hold}
+
 .control
 set wr_vecnames
 set wr_singlescale
 
-* branch and bleed currents with column 0 held; the bleed reference mirrors ibias four to one
-alter rcolumn = 1
+* branch current with the row unselected, less the bias diode and the bleed reference, one unit each
+* then the bleed current with column 0 held
 op
-let bleed_na = -1e9 * i(vcolumn)
-let branch_na = 1e9 * (-i(vdd) - 5 * @ibias[dc]) / 5
-echo "bleed_na = $&bleed_na"
+let branch_na = 1e9 * (-i(vdd) - 2 * @ibias[dc]) / 5
 echo "branch_na = $&branch_na"
 echo "op_tail = $&v(xcore.tail)"
 echo "op_mirror = $&v(xcore.mirror)"
 echo "op_det = $&v(det0)"
+alter rcolumn = 1
+alter rsel_hold = 1
+alter rrst_hold = 1
+op
+let bleed_na = -1e9 * i(vcolumn)
+echo "bleed_na = $&bleed_na"
 alter rcolumn = 1e12
+alter rsel_hold = 1e12
+alter rrst_hold = 1e12
 
 tran 20n 111.2u
+set run = $curplot
 
 * samples 450, 500 and 550 ns after each release
 let release = vector(28) * 4.0e-6 + 2.5e-6
@@ -72,13 +85,13 @@ while n < 28
 end
 
 setplot new
-let release = tran1.release
-let col0_450 = tran1.col0_450
-let col0_500 = tran1.col0_500
-let col0_550 = tran1.col0_550
-let col1_450 = tran1.col1_450
-let col1_500 = tran1.col1_500
-let col1_550 = tran1.col1_550
+let release = {$run}.release
+let col0_450 = {$run}.col0_450
+let col0_500 = {$run}.col0_500
+let col0_550 = {$run}.col0_550
+let col1_450 = {$run}.col1_450
+let col1_500 = {$run}.col1_500
+let col1_550 = {$run}.col1_550
 wrdata swing.txt col0_450 col0_500 col0_550 col1_450 col1_500 col1_550
 .endc
 .end

@@ -25,7 +25,7 @@ Xshared vdd 0 ibias vdet tail0 mirror0 bleed0 preset0 clr0 clr_b sbdi_shared
 Xclock vdd 0 sel sel_b0 clr_b clr0 row_clock
 Xhalf0 vdd 0 det0 tail1 mirror1 out0 vdet preset0 clr0 clr_b sbdi_half
 Xfront0 vdd 0 det0 gate0 int0 col0 rst_b sel sel_b1 sbdi_frontend
-Xdis0 0 col0 dyrst bleed1 column_discharge
+Xdis0 0 col0 dyrst bleed1 vdd column_discharge
 Vint0 int0 hold 0
 Ccol0 col0 0 1p
 Xd0 det0 com detector iph=0
@@ -34,7 +34,7 @@ Vprobe0 gate0 out0 dc 0 ac 0
 Iprobe0 0 gate0 dc 0 ac 0
 Xhalf1 vdd 0 det1 tail2 mirror2 out1 vdet preset0 clr0 clr_b sbdi_half
 Xfront1 vdd 0 det1 gate1 int1 col1 rst_b sel sel_b2 sbdi_frontend
-Xdis1 0 col1 dyrst bleed2 column_discharge
+Xdis1 0 col1 dyrst bleed2 vdd column_discharge
 Vint1 int1 hold 0
 Ccol1 col1 0 1p
 Xd1 det1 com detector iph=0
@@ -43,7 +43,7 @@ Vprobe1 gate1 out1 dc 0 ac 0
 Iprobe1 0 gate1 dc 0 ac 0
 Xhalf2 vdd 0 det2 tail3 mirror3 out2 vdet preset0 clr0 clr_b sbdi_half
 Xfront2 vdd 0 det2 gate2 int2 col2 rst_b sel sel_b3 sbdi_frontend
-Xdis2 0 col2 dyrst bleed3 column_discharge
+Xdis2 0 col2 dyrst bleed3 vdd column_discharge
 Vint2 int2 hold 0
 Ccol2 col2 0 1p
 Xd2 det2 com detector iph=0
@@ -52,7 +52,7 @@ Vprobe2 gate2 out2 dc 0 ac 0
 Iprobe2 0 gate2 dc 0 ac 0
 Xhalf3 vdd 0 det3 tail4 mirror4 out3 vdet preset0 clr0 clr_b sbdi_half
 Xfront3 vdd 0 det3 gate3 int3 col3 rst_b sel sel_b4 sbdi_frontend
-Xdis3 0 col3 dyrst bleed4 column_discharge
+Xdis3 0 col3 dyrst bleed4 vdd column_discharge
 Vint3 int3 hold 0
 Ccol3 col3 0 1p
 Xd3 det3 com detector iph=0
@@ -61,7 +61,7 @@ Vprobe3 gate3 out3 dc 0 ac 0
 Iprobe3 0 gate3 dc 0 ac 0
 Xhalf4 vdd 0 det4 tail5 mirror5 out4 vdet preset0 clr0 clr_b sbdi_half
 Xfront4 vdd 0 det4 gate4 int4 col4 rst_b sel sel_b5 sbdi_frontend
-Xdis4 0 col4 dyrst bleed5 column_discharge
+Xdis4 0 col4 dyrst bleed5 vdd column_discharge
 Vint4 int4 hold 0
 Ccol4 col4 0 1p
 Xd4 det4 com detector iph=0
@@ -70,7 +70,7 @@ Vprobe4 gate4 out4 dc 0 ac 0
 Iprobe4 0 gate4 dc 0 ac 0
 Xhalf5 vdd 0 det5 tail6 mirror6 out5 vdet preset0 clr0 clr_b sbdi_half
 Xfront5 vdd 0 det5 gate5 int5 col5 rst_b sel sel_b6 sbdi_frontend
-Xdis5 0 col5 dyrst bleed6 column_discharge
+Xdis5 0 col5 dyrst bleed6 vdd column_discharge
 Vint5 int5 hold 0
 Ccol5 col5 0 1p
 Xd5 det5 com detector iph=0
@@ -79,7 +79,7 @@ Vprobe5 gate5 out5 dc 0 ac 0
 Iprobe5 0 gate5 dc 0 ac 0
 Xhalf6 vdd 0 det6 tail7 mirror7 out6 vdet preset0 clr0 clr_b sbdi_half
 Xfront6 vdd 0 det6 gate6 int6 col6 rst_b sel sel_b7 sbdi_frontend
-Xdis6 0 col6 dyrst bleed7 column_discharge
+Xdis6 0 col6 dyrst bleed7 vdd column_discharge
 Vint6 int6 hold 0
 Ccol6 col6 0 1p
 Xd6 det6 com detector iph=0
@@ -88,7 +88,7 @@ Vprobe6 gate6 out6 dc 0 ac 0
 Iprobe6 0 gate6 dc 0 ac 0
 Xhalf7 vdd 0 det7 tail8 mirror8 out7 vdet preset0 clr0 clr_b sbdi_half
 Xfront7 vdd 0 det7 gate7 int7 col7 rst_b sel sel_b8 sbdi_frontend
-Xdis7 0 col7 dyrst bleed8 column_discharge
+Xdis7 0 col7 dyrst bleed8 vdd column_discharge
 Vint7 int7 hold 0
 Ccol7 col7 0 1p
 Xd7 det7 com detector iph=0

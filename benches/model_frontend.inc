@@ -14,7 +14,7 @@ Xread vdd 0 det gate int col rst_b sel sel_b sbdi_frontend
 Xclock vdd 0 sel sel_b clr_b clr row_clock
 Vclr clr_src 0 {vdd}
 Rclr clr_src clr_b 500
-Xdis 0 col dyrst bleed column_discharge
+Xdis 0 col dyrst bleed sel column_discharge
 Ccol col 0 1p
 Ibleed vdd bleed 320n
 XMbleed bleed bleed 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=1 nf=16 as=1.95 ad=1.95 ps=22.72 pd=22.72

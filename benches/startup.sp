@@ -2,17 +2,20 @@ first frames after power-up, pixels at 0.625 and 5 nA
 .include ../cells/sbdi_row.spice
 .include detectors.inc
 .include standard_frame.inc
-.param vdet_bias=0.42 ramp=10u
+.param vdet_bias=0.42 ramp=10u settle=48u clear_pulse=0
 
-* the clear is held 2 us past the ramp and at least 12 us from its start, and released 12 us
-* before the first release of rst_b, which for a 10 us ramp is 14 us after the ramp
-.param clear_end={max(ramp + 2u, 12u)} frame_start={clear_end + 10u}
+* the clear is held 2 us past the ramp and at least 12 us from its start, and released a
+* settling time before the first release of rst_b
+.param clear_end={max(ramp + 2u, 12u)} frame_start={settle + clear_end - 2u}
 .csparam frame_start={frame_start}
 
 * supply ramped with the bias current already sunk, clr_b and rst_b low from the start
 Vdd vdd 0 PWL(0 0 {ramp} {vdd})
-Vclr clr_src 0 PWL(0 0 {clear_end} 0 {clear_end + 5n} {vdd})
+Vclr clr_mid 0 PWL(0 0 {clear_end} 0 {clear_end + 5n} {vdd})
 Rclr clr_src clr_b 500
+
+* a glitch of clear_pulse seconds on clr_b in the middle of the first integration, none at 0
+Vclr_pulse clr_src clr_mid PULSE(0 {-vdd * min(1, clear_pulse * 1e9)} {frame_start + 40u} 5n 5n {max(clear_pulse, 1n)} 1)
 Vdetsrc vdet_src 0 {vdet_bias}
 Rdet vdet_src vdet 500
 Vcom com 0 {vdet_bias}

@@ -7,7 +7,7 @@
 Xshared vdd vss ibias vdet tail mirror bleed preset clr clr_b sbdi_shared
 Xclock vdd vss sel sel_b clr_b clr row_clock
 Xpix0 vdd vss det0 tail mirror col0 rst_b sel sel_b vdet preset clr clr_b sbdi_pixel
-Xdis0 vss col0 dyrst bleed column_discharge
+Xdis0 vss col0 dyrst bleed sel column_discharge
 Xpix1 vdd vss det1 tail mirror col1 rst_b sel sel_b vdet preset clr clr_b sbdi_pixel
-Xdis1 vss col1 dyrst bleed column_discharge
+Xdis1 vss col1 dyrst bleed sel column_discharge
 .ends sbdi_core

@@ -24,10 +24,10 @@ XML x x mirror vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=32 as=18.56 ad=18.56 ps=1
 * the mirror gate follows the tail above the mirror pole, which keeps the eight loops stable together over range
 XCF mirror tail sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
 
-* bias of the column bleeds, 80 nA in four fingers of 20 nA
-* four times the current of one finger so that the line settles after power-up in microseconds
-XMBB bleed ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-XMBD bleed bleed vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 nf=4 as=0.4872 ad=0.4872 ps=5.68 pd=5.68
+* bias of the column bleeds, one unit of 20 nA
+* the booster settles the line during the clear, and the 48 us before the first reset leave it settled
+XMBB bleed ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMBD bleed bleed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * decoupling of the bleed line, about 14 pF of pmos, half inverted to vdd and half accumulated to vss
 * every read kicks the line through the drain capacitance of eight bleeds, and the kicks move it
@@ -55,8 +55,8 @@ XFB fsink bleed vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 nf=4 as=0.4872 ad=0.4
 * capacitor pumps onto the mirror line during the ramp
 XSX x clr mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* power-up clear: twenty-four more bleed units at the same density, so that the line settles seven
-* times faster and keeps its level when they let go
+* power-up clear: twenty-four more bleed units at the same density, so that the line settles
+* twenty-five times faster and keeps its level when they let go
 XMBS boost ibias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=24 as=13.92 ad=13.92 ps=109.92 pd=109.92
 XMBG bleed clr_b boost vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMBX bleed clr boost_diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -30,7 +30,7 @@ proc tap {kind x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
 }
 
-set ports {vss col dyrst bleed}
+set ports {vss col dyrst bleed sel}
 
 proc pin {name x top} {
     global ports
@@ -47,6 +47,11 @@ set bx [expr {$dx + 0.365 + 1.5 + 10.465}]
 device XMD nfet_01v8 [expr {$dx - 0.365}] [expr {$y - 0.94}] w 1 l 0.15 nf 1 guard 0
 device XMB nfet_01v8 [expr {$bx - 10.465}] [expr {$y - 0.65}] w 0.42 l 1 nf 16 guard 0
 
+# bleed switch in a row of its own above the bleed's drain line, gate contact below only
+set sy [expr {$y + 2.4}]
+set sx 5.0
+device XMS nfet_01v8 [expr {$sx - 0.54}] [expr {$sy - 0.65}] w 0.42 l 0.5 nf 1 guard 0 topc 0
+
 # substrate tap
 tap p [expr {$dx - 0.665}] 1.6 [expr {$bx + 10.465}] 2.1
 
@@ -56,7 +61,7 @@ rect m1 [expr {$dx + 0.535}] 1.6 [expr {$dx + 0.935}] [expr {$y + 0.5}]
 # its top gate contact alone is under the metal1 minimum area (met1.6)
 rect m1 [expr {$dx - 0.145}] [expr {$y + 0.66}] [expr {$dx + 0.145}] [expr {$y + 1.0}]
 via1 [expr {$dx - 0.22}] [expr {$y + 0.32}]
-rect m2 [expr {$dx - 0.4}] [expr {$y + 0.32}] [expr {$dx - 0.04}] [expr {$y + 1.4}]
+rect m2 [expr {$dx - 0.4}] [expr {$y + 0.32}] [expr {$dx - 0.04}] [expr {$y + 3.7}]
 
 # bleed fingers, drains up and sources down
 for {set finger 0} {$finger <= 16} {incr finger} {
@@ -69,9 +74,22 @@ for {set finger 0} {$finger <= 16} {incr finger} {
     }
 }
 
-# col
-pin col 0.3 [expr {$y + 1.4}]
-rect m2 0 [expr {$y + 1.0}] [expr {$bx + 10.5}] [expr {$y + 1.4}]
+# bleed drains on one line, which the switch joins from above
+rect m2 [expr {$bx - 10.5}] [expr {$y + 1.0}] [expr {$bx + 10.5}] [expr {$y + 1.4}]
+via1 [expr {$sx + 0.395}] $sy
+rect m2 [expr {$sx + 0.215}] [expr {$y + 1.0}] [expr {$sx + 0.575}] $sy
+
+# col, over the switch
+pin col 0.3 [expr {$y + 3.7}]
+rect m2 0 [expr {$y + 3.3}] [expr {$sx - 0.215}] [expr {$y + 3.7}]
+via1 [expr {$sx - 0.395}] $sy
+rect m2 [expr {$sx - 0.575}] $sy [expr {$sx - 0.215}] [expr {$y + 3.7}]
+
+# sel, up between the discharge device and the bleed
+set x 3.6
+pin sel $x [expr {$sy - 0.485}]
+via1 $x [expr {$sy - 0.485}]
+rect m1 [expr {$x - 0.18}] [expr {$sy - 0.6}] [expr {$sx + 0.145}] [expr {$sy - 0.37}]
 
 # vss
 set x [expr {$bx - 5.0}]

@@ -69,7 +69,7 @@ set nets {
     preset {shared preset pix0_half preset pix1_half preset}
     clr {clock clr shared clr pix0_half clr pix1_half clr}
     clr_b {clock clr_b shared clr_b pix0_half clr_b pix1_half clr_b}
-    sel {clock sel pix0_front sel pix1_front sel}
+    sel {clock sel pix0_front sel dis0 sel pix1_front sel dis1 sel}
     sel_b {clock sel_b pix0_front sel_b pix1_front sel_b}
     rst_b {pix0_front rst_b pix1_front rst_b}
     dyrst {dis0 dyrst dis1 dyrst}

@@ -138,7 +138,7 @@ set epitch 3.5
 set rows {
     {XMT1 11 tail XMBS1 12 boost}
     {XMT2 11 tail XMBS2 12 boost}
-    {XMT3 11 tail XMB 1 ibias XMBB 4 bleed}
+    {XMT3 11 tail XMB 1 ibias XMBB 1 bleed}
     {XMT4 11 tail XMRS 1 rs}
 }
 set sright 0
@@ -174,10 +174,12 @@ lassign $cbox - - cright ctop
 set qx 58.0
 set by [expr {$ctop + 0.8}]
 set x $qx
-foreach {name nf} {XMBD 4 XMBE1 12 XFB 4} {
+# the bleed diode keeps the room of four fingers, so that the row's lines stay where they were
+foreach {name nf room} {XMBD 1 4 XMBE1 12 12 XFB 4 4} {
     set origin($name) $x
     set fingers($name) $nf
-    set x [expr {[lindex [place $name sky130_fd_pr__nfet_01v8 $x $by w 0.42 l 1 nf $nf topc 0] 2] + 0.65}]
+    set right [lindex [place $name sky130_fd_pr__nfet_01v8 $x $by w 0.42 l 1 nf $nf topc 0] 2]
+    set x [expr {$right + 0.65 + ($room - $nf) * $shift_pitch}]
 }
 set qright [expr {$x - 0.65}]
 
@@ -356,6 +358,10 @@ foreach name [array names unit] {
 lassign $unit(XMB) x y
 rect metal1 [expr {$x + 0.21}] [expr {$y + 0.2}] [expr {$x + 0.44}] [expr {$y + 0.6}]
 
+# XMBB's drain line keeps the length of four units, where the booster's switch and the riser to the bleed row land
+lassign $unit(XMBB) x y
+rect metal2 [expr {$x + $pstrip - 0.2}] [expr {$y + 1.9}] [expr {$x + $pstrip + 4 * $bias_pitch + 0.2}] [expr {$y + 2.4}]
+
 # boost: both rows of XMBS joined past their right end and taken up to XMBG
 set jx [expr {$row_right(0) + 0.5}]
 set boost_y [expr {$sy + 1.3}]
@@ -396,7 +402,7 @@ foreach name {XMBD XMBE1 XFB} {
         }
     }
     set first [expr {$x + $nstrip + $shift_pitch}]
-    set last [expr {$x + $nstrip + ($nf - 1) * $shift_pitch}]
+    set last [expr {$x + $nstrip + (2 * (($nf - 1) / 2) + 1) * $shift_pitch}]
     rect metal2 [expr {$first - 0.16}] [expr {$by + 0.52}] [expr {$last + 0.16}] [expr {$by + 0.78}]
 }
 

@@ -379,6 +379,100 @@ test startup-2.5 {no pixel in the middle of the range} -body {
     fails [post startup startup/no_middle] {*no pixel at 1.25 nA*}
 } -result ok
 
+# shared_column
+
+# The row alone reads 2 mV plus 90 mV a pixel. Shared signals are the same
+# except where the case moves them.
+
+test shared_column-1.1 {worst pixel first, the change below the signal} -body {
+    set run [post shared_column shared_column/first]
+    list [dict get $run code] [names $run] \
+            [figure $run signal_change_pct [expr {100 * 0.004 / 0.8}]] [dict get $run notes]
+} -result {0 signal_change_pct ok {{largest change of the signal on shared columns at pixel 0}}}
+
+test shared_column-1.2 {worst pixel last, the change above the signal} -body {
+    set run [post shared_column shared_column/last]
+    list [dict get $run code] \
+            [figure $run signal_change_pct [expr {100 * 0.003 / 0.8}]] [dict get $run notes]
+} -result {0 ok {{largest change of the signal on shared columns at pixel 7}}}
+
+test shared_column-2.1 {missing file} -body {
+    fails [post shared_column shared_column] {*no such file:*shared_column.txt*}
+} -result ok
+
+test shared_column-2.2 {missing shared signal} -body {
+    fails [post shared_column shared_column/missing_column] {*no column "shared_signal"*}
+} -result ok
+
+test shared_column-2.3 {word in a line} -body {
+    fails [post shared_column shared_column/garbled] {*shared_column.txt line 7: not a number: "overflow"*}
+} -result ok
+
+test shared_column-2.4 {row alone reads nothing} -body {
+    fails [post shared_column shared_column/flat] {*row alone gives no rising signals*}
+} -result ok
+
+test shared_column-2.5 {row alone spans 0.315 V} -body {
+    fails [post shared_column shared_column/small] {*spans less than half of full scale*}
+} -result ok
+
+test shared_column-2.6 {row alone falls at pixel 2} -body {
+    fails [post shared_column shared_column/falling] {*row alone gives no rising signals*}
+} -result ok
+
+# column_load
+
+# Every column takes 5 pA and 2 fF in both states except where a case puts
+# its worst. Rows follow from (1000 fF + C) / (C + 0.125 fF/um times the row
+# height).
+
+test column_load-1.1 {worst first, a current out of the row} -body {
+    set run [post column_load column_load/first {} 87]
+    list [dict get $run code] [names $run] [figure $run column_current_pa -30] \
+            [figure $run column_capacitance_ff 4] [figure $run rows_per_column 67] \
+            [lrange [dict get $run notes] 0 1]
+} -result {0 {column_current_pa column_capacitance_ff rows_per_column} ok ok ok {{largest current into a column from an unselected row at column 0 at 0.00 V, integration node at the top} {largest capacitance of an unselected row on a column at column 0 at 0.00 V, integration node at the top}}}
+
+test column_load-1.2 {worst last, a current into the row} -body {
+    set run [post column_load column_load/last {} 87]
+    list [dict get $run code] [figure $run column_current_pa 40] \
+            [figure $run column_capacitance_ff 5] [figure $run rows_per_column 63] \
+            [lrange [dict get $run notes] 0 1]
+} -result {0 ok ok ok {{largest current into a column from an unselected row at column 7 at 1.50 V, integration node at the bottom} {largest capacitance of an unselected row on a column at column 7 at 1.50 V, integration node at the bottom}}}
+
+test column_load-1.3 {a taller row allows fewer rows} -body {
+    set run [post column_load column_load/last {} 200]
+    list [dict get $run code] [figure $run rows_per_column 33]
+} -result {0 ok}
+
+test column_load-2.1 {no row height} -body {
+    fails [post column_load column_load/last] {*the row height in um must be given, got ""*}
+} -result ok
+
+test column_load-2.2 {row height not a number} -body {
+    fails [post column_load column_load/last {} tall] {*the row height in um must be given, got "tall"*}
+} -result ok
+
+test column_load-2.3 {missing file} -body {
+    fails [post column_load column_load/no_bottom {} 87] {*no such file:*column_load_bottom.txt*}
+} -result ok
+
+test column_load-2.4 {missing capacitance} -body {
+    fails [post column_load column_load/missing_column {} 87] {*no column "capacitance3"*}
+} -result ok
+
+test column_load-2.5 {word in a line} -body {
+    fails [post column_load column_load/garbled {} 87] {*column_load_top.txt line 5: not a number: "overflow"*}
+} -result ok
+
+test column_load-2.6 {sweep ends at 1 V} -body {
+    fails [post column_load column_load/short {} 87] {*the top run does not sweep the column from 0 to 1.2 V*}
+} -result ok
+
+test column_load-2.7 {negative capacitance} -body {
+    fails [post column_load column_load/negative {} 87] {*no capacitance on the column at column 4 at 0.60 V, integration node at the bottom*}
+} -result ok
+
 # loop
 
 # Each pair of runs holds T = 100 / ((1 + j f/1 kHz) (1 + j f/fp)), 10

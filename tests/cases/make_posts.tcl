@@ -456,3 +456,87 @@ write_case [file join $folder missing_column] [drop_column $tables loop_single_0
 write_case [file join $folder garbled] $tables
 garble [file join $folder garbled] loop_common_0_voltage.txt 9 \
         " 6.3095734448e+02  9.9000000000e-01  1.0000000000e-02  overflow          0.0000000000e+00 "
+
+# shared_column
+
+# The row alone reads its photocurrents of 0 to 4.375 nA through a follower
+# gain of 0.9. The design maps "pixel" to the shared signal's offset from the
+# one alone in V.
+proc shared_column_tables {design {scale 1.0}} {
+    set rows {}
+    foreach pixel {0 1 2 3 4 5 6 7} {
+        set alone [expr {$scale * $pixel * 0.625e-9 * 80e-6 / 0.5e-12 * 0.9 + 0.002}]
+        set offset 0.0
+        if {[dict exists $design $pixel]} {
+            set offset [dict get $design $pixel]
+        }
+        lappend rows [list $pixel $alone [expr {$alone + $offset}]]
+    }
+    return [dict create shared_column.txt [list {pixel alone_signal shared_signal} $rows]]
+}
+
+set folder [file join $root shared_column]
+file delete -force $folder
+write_case [file join $folder first] [shared_column_tables {0 -0.004 3 0.001 6 -0.0002}]
+set tables [shared_column_tables {1 0.0005 7 0.003 4 -0.002}]
+write_case [file join $folder last] $tables
+write_case [file join $folder missing_column] [drop_column $tables shared_column.txt shared_signal]
+write_case [file join $folder garbled] $tables
+garble [file join $folder garbled] shared_column.txt 6 " 5.0000000000e+00  overflow          4.5250000000e-01 "
+write_case [file join $folder flat] [shared_column_tables {} 0.0]
+write_case [file join $folder small] [shared_column_tables {} 0.5]
+set falling [lindex [dict get $tables shared_column.txt] 1]
+lset falling 2 1 0.05
+write_case [file join $folder falling] [dict create shared_column.txt [list {pixel alone_signal shared_signal} $falling]]
+
+# column_load
+
+# Every column takes 5 pA and 2 fF over a sweep of 0 to 1.5 V in both
+# states, except at the places that the design lists as {state column step
+# current capacitance}, in A and F.
+proc column_load_tables {design {last 1.5}} {
+    set tables {}
+    foreach state {top bottom} {
+        set names level
+        foreach column {0 1 2 3 4 5 6 7} {
+            lappend names current$column
+        }
+        foreach column {0 1 2 3 4 5 6 7} {
+            lappend names capacitance$column
+        }
+        set rows {}
+        set steps [expr {int(round($last / 0.05))}]
+        for {set step 0} {$step <= $steps} {incr step} {
+            set currents {}
+            set capacitances {}
+            foreach column {0 1 2 3 4 5 6 7} {
+                set current 5e-12
+                set capacitance 2e-15
+                foreach {where_state where_column where_step i c} $design {
+                    if {$where_state eq $state && $where_column == $column && $where_step == $step} {
+                        set current $i
+                        set capacitance $c
+                    }
+                }
+                lappend currents $current
+                lappend capacitances $capacitance
+            }
+            lappend rows [concat [expr {0.05 * $step}] $currents $capacitances]
+        }
+        dict set tables column_load_$state.txt [list $names $rows]
+    }
+    return $tables
+}
+
+set folder [file join $root column_load]
+file delete -force $folder
+write_case [file join $folder first] [column_load_tables {top 0 0 -30e-12 4e-15 bottom 3 10 20e-12 3e-15}]
+set tables [column_load_tables {top 2 5 -20e-12 3e-15 bottom 7 30 40e-12 5e-15}]
+write_case [file join $folder last] $tables
+write_case [file join $folder missing_column] [drop_column $tables column_load_bottom.txt capacitance3]
+write_case [file join $folder garbled] $tables
+set line [row [lindex [dict get $tables column_load_top.txt] 1 3]]
+garble [file join $folder garbled] column_load_top.txt 4 [regsub { 5\.0+e-12} $line " overflow        "]
+write_case [file join $folder short] [column_load_tables {} 1.0]
+write_case [file join $folder negative] [column_load_tables {bottom 4 12 5e-12 -1e-15}]
+write_case [file join $folder no_bottom] [dict remove $tables column_load_bottom.txt]
