@@ -72,7 +72,7 @@ foreach pass 0 1
     let capacitance{$&n} = vector(31)
     let k = 0
     while k < 31
-      let capacitance{$&n}[k] = -i(Vmeter{$&n})[50 + 5 * k] / 1e6
+      let capacitance{$&n}[k] = i(Vmeter{$&n})[50 + 5 * k] / 1e6
       let k = k + 1
     end
     let n = n + 1

@@ -652,3 +652,125 @@ preset's source). The rows have no dummies at those ends now. The mirror sets
 the bias currents of the row and of the clear, not an offset: a ratio error of
 a few percent moves the branch currents by as much, and the preset by
 n Vt times its logarithm, about 2 mV for 5 %.
+
+First frame on mismatched parts
+-------------------------------
+
+With 12 us from the clear's release to the first reset, the worst pixel at
+0.625 nA read 1.50 % high in the first frame in one of three mismatch samples
+at ff_hot after a 1 us ramp. When ``rst_b`` was first released, ``det`` of that
+pixel had settled, but its ``out`` was still 18 mV above its own level (9 mV
+on the nominal part). It falls with the time constant of the Miller
+capacitance over the pixel's transconductance, near 18 us at 0.625 nA and
+70 C, and the Miller capacitor carries what is left of the step into the
+first frame (0.22 pF times 18 mV is about 1 % of full scale). A run of the
+``startup`` deck on eight samples with the settling at 12, 30 and 48 us gave
+the first-frame errors below (``signoff sim signoff/row.toml startup --corner
+ff_hot --samples 8 -j 8 --at ramp=1u --at settle=12u,30u,48u``, 2026-12-22,
+extracted leaves as drawn before the bleed switch, with the bleed bias at
+80 nA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling
+     - Nominal, 0.625 / 1.25 and 2 / 5 nA
+     - Eight samples, 0.625 nA
+     - Eight samples, 1.25 and 2 nA
+     - Eight samples, 5 nA
+   * - 12 us
+     - 0.82 / 0.25 / 0.32 %
+     - 0.995 to 1.499 %
+     - 0.064 to 0.551 %
+     - 0.215 to 0.508 %
+   * - 30 us
+     - 0.11 / 0.03 / 0.00 %
+     - 0.137 to 0.362 %
+     - 0.021 to 0.042 %
+     - 0.003 to 0.013 %
+   * - 48 us
+     - 0.00 / 0.05 / 0.03 %
+     - 0.010 to 0.125 %
+     - 0.049 to 0.053 %
+     - 0.028 to 0.032 %
+
+Each 18 us divides the rest by about e, as expected. The power-up timing now
+asks for 48 us of settling, which a host spends once at power-up, and the
+mismatch row runs on eight samples. A preset that follows each pixel's own
+level, or a faster pole during the settling, was not needed and was not
+built.
+
+Column bleeds on shared columns
+-------------------------------
+
+An imager stacks these rows on shared columns, but each row's column bleeds
+were biased in every frame, selected or not. With ideal sinks standing in for
+the bleeds of 15 more rows, the reset level at tt dropped by 172 mV and the
+signal by 2.5 %, and with 119 more rows by 490 mV and 7.0 % (design review,
+LR14). Each column discharge now has a switch (XMS, 0.42/0.5 um) on ``sel``
+between the column and the bleed's drain, so only the selected row bleeds its
+columns. The switch is on the column side so that an unselected row leaves
+only the junctions and leakage of its discharge device, the switch and its
+select pair on the column. The bleed line itself stays biased, because its
+14 pF of decoupling could not be recharged at each read and the clear uses
+it too. The length of 0.5 um is for the layout, where the switch's two
+contacts each take a via, and its drop at 320 nA is about 1 mV.
+
+The ``shared_column`` bench reads one row against the same row sharing its
+eight columns with a second row, which integrates with its reset half a frame
+later and is read between the two reads of the first. On the schematic at tt,
+before the second row had reads of its own, the signal moved by 0.0002 %, and
+by 0.24 % with the switches' gates on vdd in every row, the fault that the
+bench must catch (``signoff sim signoff/row.toml shared_column --corner tt``
+in a copy without the layout key, 2026-12-22). The review of the change found
+three side effects, each fixed or stated (design review, RV1 to RV3):
+
+* The core bench read its bleed current in an operating point with ``sel``
+  low, where the switch is open, and printed -0.012 nA. Its second operating
+  point now selects the row and ends the reset, so the followers sit at the
+  clamp and leave column 0 to its bleed (344.9 nA at tt).
+* A column now holds its last level after ``sel`` falls, where the bleed used
+  to drain it. ``dyrst`` then takes the whole charge of the column, about
+  1 pC and 287 uA at its peak at ss_cold, so it must precede every read.
+* The switch cascodes the bleed, whose drain now stops near 0.77 V, so the
+  bleed current no longer drifts from read to read with the line, and the
+  INL at ss_cold rose from 0.13 to 0.26 % on the schematic.
+
+The ``column_load`` bench sweeps the columns of one unselected row from 0 to
+1.5 V with its integration nodes in reset and at the clamp, and takes the
+current from a dc sweep and the capacitance from a 1 V/us ramp.
+
+Bleed bias back at 20 nA
+------------------------
+
+The bleed bias had gone from 20 to 80 nA in every frame for the start-up
+(Power-up clear), 13.5 nW a pixel. With 48 us of settling it is back at one
+unit of 20 nA, and the 24 units of the booster still settle the line during
+the clear. In hand runs on the schematic with the bleed switch (``startup`` at
+the five corners and three ramps, ``swing`` at the five corners), 20 nA gave a
+worst first frame of 0.45 % (fs_cold) against 0.08 % at 80 nA, 0.50 %
+against 0.39 % on the eight mismatch samples, and a linear swing of 0.90 V at
+fs_cold. The review found that each read kicks the 20 nA line further, so at
+the first sample at ss_cold the bleed carries 470 nA against 382 nA (RV5); the
+swing, INL and settling rows hold that. The core bench's top-up of the bleed
+line went back to 10.9 nA, and its branch current again subtracts two units
+of ``ibias`` (the bias diode and the bleed reference). In the layout the bleed
+diode keeps the room of its four fingers and the reference its drain line of
+four units, so that the lines of the shared half stay where they were.
+
+Plot names in the core bench
+----------------------------
+
+The core bench took its samples from the transient's plot by the name
+``tran1``. With a second operating point for the bleed current, ngspice no
+longer found the vectors there and the run failed. The bench now keeps the
+plot's name from ``$curplot`` after the transient.
+
+Pulse amplitude in the startup deck
+-----------------------------------
+
+The ``startup`` deck's glitch on ``clr_b`` was first given its amplitude by a
+conditional expression, which this ngspice evaluated to 0 without an error,
+so a run with a glitch read like one without. The amplitude is now
+``-vdd * min(1, clear_pulse * 1e9)``, which a one-line deck showed to give
+-1.8 V with a 1 us pulse and 0 V without.
