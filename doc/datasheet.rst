@@ -8,8 +8,9 @@ input, integrates the detector current on a 0.5 pF MIM capacitor and drives its
 own column through a source follower. The reference half of every pixel's
 buffer amplifier (tail source, reference input and mirror diode) is built once
 at the row end and reaches the pixels through two global lines, ``tail`` and
-``mirror``. Each column is discharged by a clocked device before it is read,
-so there is no static column load.
+``mirror``. Each column is discharged by a clocked device before it is read
+and bled by a small current only while its row is selected, so rows can share
+columns.
 
 .. code-block:: text
 
@@ -70,7 +71,8 @@ Blocks
        reset, body-tied NMOS follower, select transmission gate
    * - ``column_discharge``
      - 8
-     - discharge device on ``dyrst``, column bleed of 320 nA
+     - discharge device on ``dyrst``, column bleed of 320 nA behind a switch
+       on ``sel``
    * - ``row_clock``
      - 1
      - inverters that make ``sel_b`` and ``clr``
@@ -112,10 +114,12 @@ Pins
      - integration-node reset, asserted low
    * - ``sel``
      - input, clock
-     - row select, asserted high; hands the columns to the followers
+     - row select, asserted high; hands the columns to the followers and
+       closes their bleeds
    * - ``dyrst``
      - input, clock
-     - column discharge, asserted high; must not overlap ``sel``
+     - column discharge, asserted high; must precede every ``sel`` and must
+       not overlap it
    * - ``clr_b``
      - input
      - power-up clear, asserted low while the supply comes up (Power-up
@@ -237,7 +241,13 @@ host (correlated read).
      -
 
 ``dyrst`` and ``sel`` must never overlap, because a follower that fights the
-discharge device draws tens of microamperes.
+discharge device draws tens of microamperes. ``dyrst`` must come before every
+``sel``, because a column holds its last level after ``sel`` falls and only the
+discharge takes it down. The follower can only pull a column up, so a read
+without a discharge before it gives the higher of the two levels. The
+discharge takes about 1 pC from each column, with a peak of 287 uA at ss_cold
+(schematic, review finding RV2), so a vss that serves many columns must carry
+that edge. Samples are taken only while ``sel`` is high.
 
 Power-up
 ~~~~~~~~
@@ -261,44 +271,58 @@ ramp.
      - until t_ramp + 2 us, and at least until 12 us
      - ``clr_b`` low, ``rst_b`` low
    * - settling
-     - 12 us or more
+     - 48 us or more
      - ``clr_b`` high, ``rst_b`` low
    * - first frame
      - from the first release of ``rst_b``
      - standard frame
 
 For a 10 us ramp the clear ends 2 us after the ramp and the first reset is
-released 14 us after it. The settling replaces the 8 us of earlier versions of
-this datasheet: with 8 us of settling the first frame misses 1 % at ff_hot
-after a ramp of 1 to 5 us (+1.14 to +1.24 % at 0.625 nA), because every pixel
-still reads about 0.3 to 0.45 % high from the release of the clear, and only a
-10 us ramp happens to offset that. With 12 us it is within 0.85 % after ramps
-of 1 us and 1 ms at ff_hot, and at +0.89 % after a 1 ms ramp at ff_hot with
-``vdet`` at 0.5 V (a run for review finding SR2). At sf, 70 C, 1.62 V and
-``vdet`` = 0.5 V a pixel at 2 nA reads -0.36 % with 12 us against -0.71 % with 8 us (extracted leaves,
-``startup`` deck, design notes, Settling after the clear). Breaking the timing
-costs more than 1 % of full scale in the first frame:
+released 50 us after it. The settling replaces the 12 us of earlier versions of
+this datasheet. With 12 us a pixel at 0.625 nA on mismatched parts read up to
+1.50 % high at ff_hot after a 1 us ramp, because its ``out`` was still settling
+from the preset with a time constant near 18 us (design notes, First frame on
+mismatched parts), and with the bleed bias at 20 nA a pixel at 2 nA reads
+-0.79 % at tt with 12 us. The host spends the settling once at power-up.
+With ``vdet`` at 0.25 or 0.5 V the first frame is within 0.32 % at ff_hot
+and 0.06 % at sf_cold after ramps of 1 us and 1 ms (``signoff sim
+signoff/row.toml startup --corner ff_hot,sf_cold --samples 0 --at
+ramp=1u,1m --at vdet_bias=0.25,0.5``, commit 551f162d8e84).
+
+Breaking the timing costs up to several percent of full scale in the first
+frame. The figures are the worst group of pixels in the ``startup`` deck at tt
+after a 10 us ramp, extracted leaves, commit 551f162d8e84:
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - First frame
-   * - ``rst_b`` high during the clear
-     - +2.5 % at 0.625 nA
+     - Run
    * - clear released together with ``rst_b``
-     - -2.7 % at 5 nA, +4.0 % at 20 nA
+     - -3.37 % at 5 nA, -1.99 % at 2 nA
+     - ``--at settle=0``
    * - 4 us from the clear's release to the reset's
-     - -1.0 % at 2.5 nA
-   * - clear released at the end of a 10 us ramp
-     - -1.35 % at 1.25 nA
-   * - no clear
-     - -25 % to -29 %, usable from the third frame
-   * - a 1 us pulse of ``clr_b`` low within a frame
-     - -8.4 % at 5 nA in that frame, the next frame within 0.01 %
+     - -1.50 % at 5 nA, -1.48 % at 2 nA
+     - ``--at settle=4u``
+   * - 12 us from the clear's release to the reset's
+     - -0.79 % at 2 nA, -0.67 % at 5 nA
+     - ``--at settle=12u``
+   * - clear released at the end of the ramp
+     - -0.63 % at 2 nA
+     - ``--at clear_end=10u``
+   * - no clear (``clr_b`` high from 1 ns)
+     - -20.0 % at 1.25 nA, -12.9 % at 0.625 nA
+     - ``--at clear_end=1n``
+   * - a 1 us pulse of ``clr_b`` low 40 us into the first frame
+     - -7.5 % at 5 nA in that frame
+     - ``--at clear_pulse=1u``
 
-These figures are from runs of the ``startup`` deck on the schematic at tt
-made for the review of the clear (review finding CR3).
+Each run is ``signoff sim signoff/row.toml startup --corner tt --samples 0
+--at ramp=10u`` with the settings given. ``rst_b`` held high during the clear
+cost +2.5 % at 0.625 nA in a hand run on the schematic at tt with the earlier
+12 us of settling and a bleed bias of 80 nA (review finding CR3); the deck has
+no setting for it, and it was not run again.
 
 Results
 -------
@@ -338,7 +362,7 @@ noise analysis.
      - extracted leaves
    * - detector-bias spread, pooled variance
      - 36 mV^2 max
-     - 0.98 mV^2
+     - 1.00 mV^2
      -
      - tt, 30 samples
      - extracted leaves
@@ -351,14 +375,14 @@ noise analysis.
    * - output INL
      - 1 % max
      - 0.15 %
-     - 0.19 %
-     - ff_hot
+     - 0.27 %
+     - ss_cold
      - extracted leaves
    * - column settling, 500 to 550 ns
      - 5 mV max
-     - 0.28 mV
-     - 0.28 mV
-     - tt
+     - 0.26 mV
+     - 0.32 mV
+     - ff_hot
      - extracted leaves
    * - input-referred noise
      - 400 e max
@@ -368,14 +392,14 @@ noise analysis.
      - extracted leaves
    * - power per pixel
      - 0.3 uW max
-     - 0.271 uW
+     - 0.257 uW
      -
      - tt
      - extracted leaves
    * - function error (frame of eight currents)
      - 2 % max
-     - 0.50 %
-     - 0.69 %
+     - 0.43 %
+     - 0.62 %
      - ff_hot
      - extracted leaves
    * - loop phase margin, 0.5 to 10 nA
@@ -386,7 +410,7 @@ noise analysis.
      - extracted leaves
    * - model against transistors, integrated output
      - 1 % max
-     - 0.23 %
+     - 0.28 %
      - 0.42 %
      - ff_hot
      - model, and extracted leaves
@@ -405,7 +429,7 @@ noise analysis.
    * - column settling, 450 or 550 ns
      - 5 mV max
      - 0.54 mV
-     - 0.55 mV
+     - 0.57 mV
      - ss_cold
      - extracted leaves
    * - common-mode loop phase margin
@@ -423,7 +447,7 @@ noise analysis.
    * - recovery after four times full scale
      - 1 % max
      - 0.14 %
-     - 0.36 %
+     - 0.37 %
      - ff_hot
      - extracted leaves
    * - neighbours of a pixel over range
@@ -440,32 +464,38 @@ noise analysis.
      - extracted leaves
    * - first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms
      - 1 % max
-     - 0.51 %
-     - 0.85 %
+     - 0.15 %
+     - 0.31 %
      - ff_hot, 1 ms
      - extracted leaves
    * - first frame after power-up, 1.25 and 2 nA
      - 1 % max
-     - 0.18 %
-     - 0.28 %
+     - 0.19 %
+     - 0.26 %
      - ff_hot, 1 ms
      - extracted leaves
    * - first frame after power-up, 5 nA
      - 1 % max
-     - 0.24 %
-     - 0.37 %
+     - 0.17 %
+     - 0.28 %
      - ff_hot, 1 ms
      - extracted leaves
-   * - first frame at 0.625 nA on three mismatch samples
+   * - first frame at 0.625 nA on eight mismatch samples
      - 1 % max
      -
-     - 1.50 %, missed
-     - ff_hot, 1 us, sample 3
+     - 0.56 %
+     - ff_hot, 1 us, sample 6
+     - extracted leaves
+   * - signal change with a second row on the columns
+     - 0.1 % max
+     - 0.0006 %
+     - 0.0023 %
+     - ss_cold
      - extracted leaves
    * - core column settling, 450 or 550 ns
      - 5 mV max
      - 0.60 mV
-     - 0.62 mV
+     - 0.68 mV
      - ss_cold
      - extracted core
 
@@ -477,21 +507,21 @@ Transfer and linearity
 The column signal falls linearly with the integrated charge (swing bench,
 every pixel at 5 nA, 28 reads of one long frame). The linear swing is 0.98 V
 at tt and 0.88 V at ss_cold, and the INL over the first 0.8 V of swing against
-I t is 0.15 % at tt and 0.19 % at ff_hot. The gain from ``int`` to the
+I t is 0.15 % at tt and 0.27 % at ss_cold. The gain from ``int`` to the
 column is 0.98 at tt, and the integration capacitance, with the follower gate
 and the junctions, is 536 fF, so the conversion gain is about 0.29 uV per
 electron.
 
 Against photocurrent (model transfer curve, 0 to 6 nA, recorded by ``make
-transfer``), the gain is 0.143 V/nA at tt, 0.127 V/nA at ss_cold and
-0.161 V/nA at ff_hot. Between 1 and 5 nA the curve lies within 0.12 % (tt)
-and 0.15 % (ff_hot) of full scale of a straight line. The dark level (9.5 mV
-at tt, from a dark current of about 66 pA) lies 0.71 % (tt) and 1.0 %
-(ff_hot) of full scale above the line fitted from 0 to 5 nA. The curve is
-flatter below 1 nA, where the injection device's transconductance is smallest
-and the shunt takes a larger share of the photocurrent (efficiency 0.977 at
-1 nA against 0.990 between 1 and 5 nA at tt). At 6 nA the column signal is
-0.86 V at tt and 0.77 V at ss_cold.
+transfer`` on commit 551f162d8e84), the gain is 0.143 V/nA at tt, 0.127 V/nA
+at ss_cold and 0.161 V/nA at ff_hot. Between 1 and 5 nA the curve lies within
+0.07 % (tt) and 0.10 % (ff_hot) of full scale of a least-squares line, and
+within 0.16 % at every corner (sf_cold). The dark level (9.7 mV at tt, from a
+dark current of about 66 pA) lies 0.61 % (tt) and 0.90 % (ff_hot) of full
+scale above the line fitted from 0 to 5 nA. The curve is flatter below 1 nA,
+where the injection device's transconductance is smallest and the shunt takes
+a larger share of the photocurrent. At 6 nA the column signal is 0.86 V at tt
+and 0.77 V at ss_cold.
 
 Column settling
 ~~~~~~~~~~~~~~~
@@ -500,9 +530,9 @@ Column settling
 
 Each column is discharged for 200 ns, released, and sampled 500 ns later. A
 bleed of 320 nA in ``column_discharge`` keeps the follower out of deep weak
-inversion at the sample, so the sample moves by at most 0.28 mV between 500
-and 550 ns, and by at most 0.55 mV over either interval from 450 to 550 ns, at
-any corner.
+inversion at the sample, so the sample moves by at most 0.32 mV between 500
+and 550 ns, and by at most 0.57 mV over either interval from 450 to 550 ns, at
+any corner. The bleed is closed only while ``sel`` is high.
 
 Loop stability
 ~~~~~~~~~~~~~~
@@ -540,7 +570,7 @@ integration and reads, and it is the sum of three parts:
      - 294 e
      - kTC of the hard PMOS reset on 536 fF
    * - read
-     - 420 e
+     - 418 e
      - follower and bleed noise sampled on the 1 pF column, referred to
        ``int``
    * - total
@@ -575,12 +605,12 @@ tt it is:
 Below 100 Hz lie 551 e of the 1193 e. The row's figure counts one read with
 the reset kTC, which the row keeps. The correlated double read of the frame
 timing cancels the reset kTC and counts the read part twice, and gives
-1332 e at tt. All noise figures are from the ``noise`` bench of the sign-off
+1331 e at tt. All noise figures are from the ``noise`` bench of the sign-off
 run above.
 
 The noise against power is recorded by ``make noise-power``, which sweeps
 ``ibias`` and runs the noise and frame benches at tt on the extracted leaves
-(record of 2026-12-22):
+(record of commit 878a3deafbb5):
 
 .. list-table::
    :header-rows: 1
@@ -595,51 +625,51 @@ The noise against power is recorded by ``make noise-power``, which sweeps
      - 0.152 uW
      - 1357 e
      - 385 e
-     - 485 e
-     - 1440 e
+     - 484 e
+     - 1441 e
    * - 14 nA
      - 0.194 uW
-     - 1270 e
-     - 402 e
-     - 498 e
-     - 1364 e
+     - 1271 e
+     - 401 e
+     - 497 e
+     - 1365 e
    * - 20 nA
-     - 0.258 uW
-     - 1192 e
-     - 419 e
-     - 512 e
+     - 0.257 uW
+     - 1193 e
+     - 418 e
+     - 511 e
      - 1298 e
    * - 28 nA
-     - 0.343 uW
+     - 0.342 uW
      - 1126 e
-     - 437 e
-     - 527 e
+     - 435 e
+     - 525 e
      - 1243 e
    * - 40 nA
-     - 0.471 uW
+     - 0.469 uW
      - 1060 e
-     - 458 e
-     - 544 e
-     - 1192 e
+     - 454 e
+     - 541 e
+     - 1190 e
    * - 56 nA
-     - 0.641 uW
-     - 1000 e
-     - 480 e
-     - 563 e
-     - 1148 e
+     - 0.638 uW
+     - 1001 e
+     - 473 e
+     - 557 e
+     - 1145 e
    * - 80 nA
-     - 0.896 uW
+     - 0.892 uW
      - 939 e
-     - 508 e
-     - 587 e
-     - 1107 e
+     - 496 e
+     - 577 e
+     - 1102 e
 
-The reset part (294 e) and the read part set a floor of 485 to 587 e, which
+The reset part (294 e) and the read part set a floor of 484 to 577 e, which
 rises slowly with ``ibias`` because the column bleeds are mirrored from it.
 The amplifier part falls only as about ``ibias`` to the power -0.18 over the
 sweep, not as its inverse square root, so it stays above the floor over the
 whole sweep. Power-law fits of both parts over the seven points meet near
-480 nA, about 5 uW a pixel, at about 690 e; that point is an extrapolation,
+530 nA, about 4.4 uW a pixel, at about 670 e; that point is an extrapolation,
 not a run. 400 e is therefore reached at no power with this read path, since
 reset and read alone exceed it. To reach 400 e the read path would have to
 stay under about 270 e referred to ``int`` (the square root of 400 e squared
@@ -657,19 +687,50 @@ Start-up
 
 With the supply ramped from 0 to the corner's vdd in 1 us, 10 us or 1 ms,
 ``ibias`` already sunk, and the clear and the reset released as the power-up
-timing asks, the first frame agrees with the third within 0.85 % of full
+timing asks, the first frame agrees with the third within 0.31 % of full
 scale at every corner (a pixel at 0.625 nA at ff_hot after a 1 ms ramp), and
-within 0.51 % at tt (``startup`` bench, extracted leaves, sign-off run). The
-pixels at 1.25 and 2 nA are within 0.28 % and those at 5 nA within 0.37 %.
+within 0.15 % at tt (``startup`` bench, extracted leaves, sign-off run). The
+pixels at 1.25 and 2 nA are within 0.26 % and those at 5 nA within 0.28 %.
 Without the clear the first frame lost 12 % to 32 % of full scale and the row
 was usable from the third frame.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 us ramp
+     - 10 us ramp
+     - 1 ms ramp
+   * - tt
+     - 0.05 %
+     - 0.19 %
+     - 0.06 %
+   * - ss_cold
+     - 0.04 %
+     - 0.10 %
+     - 0.03 %
+   * - ff_hot
+     - 0.29 %
+     - 0.11 %
+     - 0.31 %
+   * - sf_cold
+     - 0.04 %
+     - 0.12 %
+     - 0.04 %
+   * - fs_cold
+     - 0.03 %
+     - 0.12 %
+     - 0.03 %
+
+The table gives the worst of the three groups of pixels (0.625 nA, 1.25 and
+2 nA, 5 nA) at each corner and ramp.
+
 Mismatch moves each pixel's own level away from the common preset, and a
 pixel at 0.625 nA settles from that offset slowly (Cm n Vt over its
-photocurrent, near 18 us at ff_hot). On three mismatch samples at ff_hot
-after a 1 us ramp the worst pixel at 0.625 nA reads 1.50 % high in the
-first frame, over the 1 % of the own row ``startup_low_mismatch``, which is
-unmet (review finding SR1).
+photocurrent, near 18 us at ff_hot), which the 48 us of settling allow for.
+On eight fixed-seed mismatch samples at ff_hot after a 1 us ramp the worst
+pixel at 0.625 nA reads 0.44, 0.14, 0.28, 0.42, 0.17, 0.56, 0.46 and 0.48 % high in the first frame, within the 1 % of
+the own row ``startup_low_mismatch`` (sign-off run).
 
 The clear places every ``out`` at the level of a pixel at about 0.7 nA. A
 pixel at a larger current climbs to its own level at its photocurrent over
@@ -691,6 +752,99 @@ short and 4.7 % in the second, as they did without the clear; a leak of
 
 A downward step of ``vdet`` by 50 mV, with the detector common following it,
 is recovered within the next frame.
+
+Rows that share columns
+-----------------------
+
+An imager stacks rows on shared columns. Each column discharge holds its bleed
+behind a switch on ``sel``, so only the selected row bleeds a column, and an
+unselected row leaves the junctions and leakage of its discharge device, its
+bleed switch and its select pair on it. The bleed line of every row stays
+biased.
+
+A host that shares columns between rows must keep these rules:
+
+* Only one row's ``sel`` is high on a column at a time. Two selected rows give
+  the higher of two follower levels and twice the bleed.
+* A ``dyrst`` pulse comes before every ``sel`` and never overlaps a ``sel`` of
+  any row on the column. The ``dyrst`` of the row that reads is enough, and a
+  ``dyrst`` shared by every row on the column is harmless.
+* Each row keeps the standard frame for its own ``rst_b``, ``sel`` and
+  ``dyrst``. Its reset and its reads may fall anywhere in the frames of the
+  other rows.
+
+The ``shared_column`` bench reads a row against the same row sharing its
+eight columns with a second row, whose reset falls half a frame later, whose
+photocurrents run in the opposite order, and which has its own ``dyrst`` and
+``sel`` and is read twice between the two reads of the first. The signal of the
+second frame moves by at most 0.0023 % of full scale (``shared_column_signal``,
+sign-off run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest change of a signal
+   * - tt
+     - 0.0006 %
+   * - ss_cold
+     - 0.0023 %
+   * - ff_hot
+     - 0.0016 %
+   * - sf_cold
+     - 0.0014 %
+   * - fs_cold
+     - 0.0009 %
+
+The ``column_load`` bench holds the eight columns of one unselected row at
+levels from 0 to 1.5 V, with its integration nodes in reset and at the clamp,
+and gives the current that the row drives into each column (dc sweep) and its
+capacitance on each column (a ramp of 1 V/us). The rows that a column allows
+are those whose capacitance, with 10.9 fF of column wire for the 87 um height
+of the drawn core (metal2 at 0.125 fF/um), stays within the 1 pF for which the
+swing, INL and settling rows are met, counting the reading row's own load
+apart. The figures are from ``signoff sim signoff/row.toml column_load`` on
+commit 551f162d8e84, extracted leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Capacitance a row
+     - Largest current into a column
+     - Rows on a 1 pF column
+   * - tt
+     - 9.7 fF
+     - 21 pA
+     - 49
+   * - ss_cold
+     - 10.0 fF
+     - -4.7 pA
+     - 48
+   * - ff_hot
+     - 9.5 fF
+     - 1.05 nA
+     - 49
+   * - sf_cold
+     - 9.4 fF
+     - -4.7 pA
+     - 49
+   * - fs_cold
+     - 10.5 fF
+     - 16 pA
+     - 47
+
+A column of 1 pF therefore allows 47 rows. The IP is stated for 32 rows on a
+column, which leaves room for the taller row that the drawing of the whole row
+will give. At
+ff_hot an unselected row whose integration node sits at the top (in reset, or
+dark) drives 1.05 nA into a column at 0 V and 0.45 nA at 1.5 V through its
+low-threshold select pair, and 30 pA or less with its node at the clamp. With
+31 such rows on a column that is about 32 nA against the 320 nA bleed, which
+lifts both samples of a read by about 4 mV (the follower's n Vt ln 1.11 in
+weak inversion, an estimate, not a run). The correlated read cancels the
+part that is the same at its two samples, and the ``shared_column`` bench
+covers one such row.
 
 Real-number model
 -----------------
@@ -715,7 +869,7 @@ the shared half, at 4/11 of 20 nA so that its four tail units carry the row's
 four levels of ``int``, from which the dark current and the efficiency follow.
 The bench then runs the model in Icarus and the transistor row in ngspice over
 the same standard frame with the pixels at k x 0.625 nA, and compares the
-correlated signals. The worst pixel differs by 0.23 % of full scale at tt and
+correlated signals. The worst pixel differs by 0.28 % of full scale at tt and
 0.42 % at ff_hot. The model's own bench (``model/sbdi_row_tb.sv``, run by
 ``make test``) checks two frames against worked answers with ideal
 parameters.
@@ -736,11 +890,6 @@ Unmet items
        10 Mohm shunt needs far more current than 0.3 uW allows, and reset and
        read alone exceed 400 e (Noise above, and the three input-noise
        attempt records)
-   * - first frame after power-up on mismatch samples (own row)
-     - 1.50 % at ff_hot after a 1 us ramp, in one of three samples
-     - One preset serves every pixel while mismatch moves each pixel's own
-       level, and a pixel at 0.625 nA settles from that offset with a time
-       constant near 18 us (Start-up above, review finding SR1)
 
 Layout
 ------
@@ -755,7 +904,8 @@ KLayout deck or in Magic's full rules, and matches its schematic in LVS
 generator units as the fingers of MPS and MNS, in the same orientation and
 with the same dummies and surroundings. A drawn pixel is 88 um wide, where the
 row's line loads were estimated for a 30 um pitch (design notes, Pitch of the
-drawn pixel).
+drawn pixel). The column discharge is 26.1 um wide and 8.2 um tall, with its
+bleed switch in a row of its own above the bleed.
 
 Changes from the published circuit
 ----------------------------------
@@ -800,13 +950,13 @@ Column bleed
     still rises as n Vt ln t. With the follower's slope factor near 1.9 the
     sample moved 5.4 mV between 450 and 500 ns, over the 5 mV limit. A bleed
     of 320 nA in each ``column_discharge``, on a bias line from the shared
-    half, holds the follower current at the sample. It conducts only while a
-    follower drives the column, about 7 nW a pixel over the frame at 1.8 V,
-    but it raises the read part of the noise from 177 e to 419 e (review
-    finding LR3). Its bias line runs at 80 nA, so that it settles within
-    the power-up clear, and needs 14 pF of decoupling against the column
-    kicks, half of it to vss (design notes, Bleed line kicked again at
-    80 nA).
+    half, holds the follower current at the sample. A switch on ``sel`` closes
+    it only while its row is selected, so rows can share columns (Rows that
+    share columns above). It conducts only while a follower drives the column,
+    about 7 nW a pixel over the frame at 1.8 V, but it raises the read part of
+    the noise from 177 e to 418 e (review finding LR3). Its bias line runs at
+    20 nA and needs 14 pF of decoupling against the column kicks, half of it
+    to vss (design notes, Bleed line kicked again at 80 nA).
 
 Low-threshold select
     The select is a transmission gate of low-threshold devices. With the
@@ -827,8 +977,8 @@ Power-up clear
     and drives the mirror and bleed lines harder. It adds one pin, three
     switches a pixel and fourteen devices at the row end, and draws current
     only while it is asserted. The bias units on ``ibias`` were shortened from
-    4 um to 2 um so that the line settles within microseconds of a ramp, and
-    the bleed bias runs at 80 nA in place of 20 nA (13 nW a pixel).
+    4 um to 2 um so that the line settles within microseconds of a ramp. The
+    host waits 48 us from the clear's release to the first reset.
 
 Verification
 ------------
@@ -836,12 +986,13 @@ Verification
 ``make test`` runs the unit tests of the measurement code and the model's own
 bench, draws the layout, and runs ``signoff run`` on ``signoff/row.toml``
 (kind models, the locked rows and the project's own) and ``signoff/core.toml``
-(kind analog, the drawn core). Three planted faults are run on copies of the
+(kind analog, the drawn core). Four planted faults are run on copies of the
 project: the Miller capacitor of ``sbdi_half`` returned to ``tail`` in both
 its schematic and its layout script, which ``loop_stability`` must catch;
 pixel 5's mirror gate taken from the bleed line in ``sbdi_row``, which only
-``model_agreement`` sees among the block runs; and pixel 1 left off the
-mirror line in the core's layout, which LVS must catch. The records too long
+``model_agreement`` sees among the block runs; the bleed switches of every
+row held closed, which ``shared_column_signal`` must catch; and pixel 1 left
+off the mirror line in the core's layout, which LVS must catch. The records too long
 for CI are make targets: ``make transfer`` (the model's transfer from 0 to
 6 nA at every corner, doc/records), ``make noise-power`` (the noise against
 power at tt, doc/records) and ``make crossings`` (each block's shortest bench

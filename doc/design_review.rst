@@ -18,7 +18,12 @@ clear, a new input and new lines, was reviewed before it was drawn by a
 reviewer who had no part in it, with the schematic, the benches and the
 designer's figures, which gave CR1 to CR4. The longer settling after the
 clear, a change of the power-up timing, was reviewed in the same way with
-the start-up figures, which gave SR1 to SR5. The state column gives the
+the start-up figures, which gave SR1 to SR5. The texts of the next pieces of
+work were read against the tools and the project once more, which gave IR6 to
+IR20, and the row as it then stood gave LR11 to LR14. The settling of 48 us,
+the switch on each column bleed and the bleed bias back at 20 nA were reviewed
+before they were drawn by a reviewer who had no part in them, with the
+start-up and shared-column figures, which gave RV1 to RV7. The state column gives the
 result of the ``signoff run signoff/row.toml`` and ``signoff run
 signoff/core.toml`` whose figures the README lists, with the row's leaves
 extracted from their layout.
@@ -42,7 +47,7 @@ extracted from their layout.
        half at three times the branch current, shunt noiseless in ``.noise``.
        The power row is kept and the noise row has three recorded attempts.
      - ``noise`` bench, which prints the amplifier, reset and read parts
-     - Open, out of reach, 1298 e (amplifier 1192 e, read 419 e)
+     - Open, out of reach, 1298 e (amplifier 1193 e, read 418 e)
    * - DR2
      - A plain diode for the shared mirror sits far below the pixels' ``out``,
        so MN and MP see other drain voltages than MNS and MPS and every
@@ -78,7 +83,7 @@ extracted from their layout.
      - Miller capacitor of about 0.22 pF from ``out`` to ``det`` in
        ``sbdi_half`` (pmos in accumulation). Twelve currents from 0.5 to 10 nA.
      - ``loop`` bench prints the worst margin, its current and crossover
-     - Closed, 64.3 degrees at worst
+     - Closed, 64.2 degrees at worst
    * - DR6
      - With no static load the follower ends in weak inversion and the column
        rises as n Vt ln t, a floor near the 5 mV limit.
@@ -89,7 +94,7 @@ extracted from their layout.
        in ``sbdi_shared`` and is decoupled there.
      - ``swing`` bench reports ``settle_mv`` with the read and swing of the
        worst case
-     - Closed, 0.36 mV at worst
+     - Closed, 0.32 mV at worst
    * - DR7
      - A pixel far over range loses much of its next frame, and the shared
        tail moves its neighbours. No row saw it.
@@ -98,7 +103,7 @@ extracted from their layout.
        clamp (R3).
      - ``overrange`` bench, rows ``overrange_recovery`` and
        ``overrange_neighbours``
-     - Closed, 0.40 % and 0.08 % at worst
+     - Closed, 0.37 % and 0.06 % at worst
    * - DR8
      - The drawn core has two pixels on a tail sized for the whole row.
      - Core bench measures the wrong thing
@@ -106,7 +111,7 @@ extracted from their layout.
        (IR2 corrects the share to five of eleven units).
      - ``settling`` bench of ``signoff/core.toml``, which prints
        ``branch_na``
-     - Closed, 81.4 nA a branch at tt
+     - Closed, 81.5 nA a branch at tt
    * - DR9
      - No bench checked its operating point.
      - Bench could measure a false state
@@ -122,7 +127,7 @@ extracted from their layout.
        on the bleed line), which no block run sees.
      - ``model`` bench, row ``model_agreement``; fault
        ``row_mirror_on_bleed``
-     - Closed, 0.35 % at worst; under the fault 7 % to 57 % over the corners
+     - Closed, 0.42 % at worst; under the fault 7.1 % to 62.9 % over the corners
    * - R1
      - With untrimmed offsets a pixel settled below ``vdet`` draws shunt
        current that the NMOS injection device cannot return, so it is blind
@@ -134,7 +139,7 @@ extracted from their layout.
        Detector common kept at ``vdet``.
      - Own row ``injection_efficiency_mismatch``: the efficiency bench on 30
        fixed-seed mismatch samples, every one held to 0.95
-     - Closed, 0.988 at worst
+     - Closed, 0.989 at worst
    * - R2
      - A follower level shift closes a slow loop around the shared mirror,
        and all eight pixels moving together close a loop through it that a
@@ -145,7 +150,7 @@ extracted from their layout.
        needed the Miller capacitor doubled (26 degrees before).
      - Own rows ``common_mode_stability`` (all eight loops broken together,
        Tian's method) and ``shared_mirror_damping`` (``mirror`` bench)
-     - Closed, 62.4 degrees and 0 dB at worst
+     - Closed, 62.2 degrees and 0 dB at worst
    * - R3
      - After over range nothing pulls ``det`` down, so the pixel loses about
        7 % of full scale in its next frame.
@@ -163,7 +168,7 @@ extracted from their layout.
      - Could pass a design that misses the requirement
      - The swing bench also samples 450 ns after release.
      - Own row ``column_settling_both``, the larger of the two moves
-     - Closed, 0.69 mV at worst
+     - Closed, 0.57 mV at worst
    * - C1
      - The column bleed adds its own 2qI to the column, so the read term is
        n kT/C rather than n kT/2C, about 420 e where the noise bench assumed
@@ -185,7 +190,7 @@ extracted from their layout.
        the mirror follow the tail above the mirror pole and meets it with the
        operating point unchanged (design notes, Common-mode loop over range).
      - Own row ``overrange_common_mode_stability``
-     - Closed, 49.2 degrees at worst
+     - Closed, 49.1 degrees at worst
    * - C3
      - The level shift tracks process but not ``vdet``, so the offset leaves
        1 mV at the ends of the allowed ``vdet`` range.
@@ -259,10 +264,22 @@ extracted from their layout.
        notes, Power-up clear).
      - ``startup`` bench, own rows ``startup_low``, ``startup_mid`` and
        ``startup_high``; frame bench with and without the clear
-     - Closed: in the sign-off run of ``.ci/run`` on a clean clone
-       (2026-12-22) the first frame is within 0.85 % at 0.625 nA, 0.28 % at
-       1.25 and 2 nA and 0.37 % at 5 nA after ramps of 1 us, 10 us and
-       1 ms, every corner met; on mismatch samples see SR1
+     - Closed: in the sign-off run the first frame is within 0.31 % at
+       0.625 nA, 0.26 % at 1.25 and 2 nA and 0.28 % at 5 nA after ramps of
+       1 us, 10 us and 1 ms, every corner met; on mismatch samples see LR11
+   * - LR6
+     - Only two of the eight pixels are drawn, at a pitch of 88 um, while the
+       row's line loads are estimated for a 30 um pitch. An integrator gets
+       no layout of the IP, and the common-mode loop, the bleed line and the
+       clock lines are judged on loads that no drawing backs.
+     - The IP has no drawn view, and the row's figures rest on an estimate
+     - The whole row drawn by one script at a pitch near 30 um, extracted,
+       with its estimated line loads taken out of its schematic and every row
+       bench on the extracted row. The column discharge and the gap beside
+       the deep n-well are where the width is won.
+     - A configuration of kind analog for the drawn row, and the row
+       configuration on the extracted row
+     - Open, the next piece of work
    * - LR7
      - The detector-bias spread rose from 0.76 to 0.96 mV^2 with the lead
        capacitor, and the cause was not shown.
@@ -313,6 +330,54 @@ extracted from their layout.
      - Closed: within 1 mV at every corner from about 0.39 to 0.43 V, and
        up to +4.36 mV (fs_cold, 0.25 V) and -1.57 mV (sf_cold, 0.5 V) at the
        ends of the range, as the datasheet states
+   * - LR11
+     - ``startup_low_mismatch`` at ff_hot after a 1 us ramp, sample 3: when
+       ``rst_b`` is first released, 12 us after the clear, ``det`` of the
+       pixel at 0.625 nA has settled, but its ``out`` is 18 mV above its own
+       level (9 mV on the nominal part) and falls with a time constant near
+       18 us, so the Miller capacitor carries 1.50 % into the first frame.
+       Three samples are few for a row on mismatch.
+     - Blocks the release
+     - The first release of ``rst_b`` comes 48 us after the clear's release,
+       and the row runs on eight samples. On eight samples at 12, 30 and
+       48 us of settling the pixel at 0.625 nA read 0.995 to 1.499 %, 0.137
+       to 0.362 % and 0.010 to 0.125 % (design notes, First frame on
+       mismatched parts).
+     - ``startup_low_mismatch``, eight samples at ff_hot after a 1 us ramp
+     - Closed: 0.56 % (sample 6) at worst of the eight samples in the sign-off run
+   * - LR12
+     - The noise-against-power and transfer records were made before the
+       clear: the noise record gives 0.258 uW at 20 nA, against 0.271 uW in
+       the sign-off run.
+     - Documentation
+     - Both records were made again on the committed design, and each names
+       its commit.
+     - ``make noise-power``, ``make transfer``
+     - Closed: the noise record (commit 878a3deafbb5) gives 0.257 uW and 1298 e at 20 nA, and the transfer record (commit 551f162d8e84) a gain of 0.143 V/nA at tt
+   * - LR13
+     - The bleed bias went from 20 to 80 nA in every frame for the start-up,
+       13.5 nW a pixel, while a booster already serves the clear.
+     - Margin
+     - With 48 us of settling the bias is back at one unit of 20 nA and the
+       booster still serves the clear (design notes, Bleed bias back at
+       20 nA).
+     - ``power_per_pixel``, ``output_swing``, ``column_settling_both``
+     - Closed: 0.257 uW a pixel at tt, linear swing 0.88 V and settling within 0.57 mV at ss_cold in the sign-off run
+   * - LR14
+     - An imager stacks these rows on shared columns, but each row's column
+       bleeds (320 nA each) are biased in every frame, selected or not. With
+       ideal sinks for the bleeds of 15 more rows the reset level at tt drops
+       by 172 mV and the signal by 2.5 %, with 119 more rows by 490 mV and
+       7.0 %.
+     - The row cannot be used in an array that shares its columns
+     - A switch on ``sel`` in series with each column bleed, on the column
+       side, so that only the selected row bleeds its columns. The bleed
+       line stays biased. The datasheet gives an unselected row's load on a
+       column and the rows that a column allows.
+     - Own row ``shared_column_signal`` (a second row on the same columns,
+       integrating and read between the reads of the first), fault
+       ``bleed_switch_closed``, ``column_load`` bench
+     - Closed: 0.0023 % at worst (ss_cold) in the sign-off run, and the fault with every switch closed reads 0.25 to 0.42 %
    * - CR1
      - A detector shorted to ground through 1 kOhm during the clear pulls its
        ``det`` and the ``vdet`` line down, its MP takes the tail current and
@@ -346,7 +411,7 @@ extracted from their layout.
        (Settling after the clear). The same case reads -0.71 % with 8 us
        and -0.36 % with 12 us on the extracted leaves.
      - Own row ``startup_mid`` at every corner
-     - Closed: 0.28 % at worst (ff_hot, 1 ms ramp) in the sign-off run
+     - Closed: 0.26 % at worst (ff_hot, 1 ms ramp) in the sign-off run
    * - CR3
      - Breaking the timing costs more than 1 %: ``rst_b`` high during the
        clear (+2.5 % at 0.625 nA), the clear released with ``rst_b``
@@ -386,7 +451,7 @@ extracted from their layout.
        ``startup_low_mismatch``, unmet and in ``signoff/pending``, and the
        datasheet states it.
      - ``startup_low_mismatch``, three samples at ff_hot after a 1 us ramp
-     - Open, 1.50 % in the sign-off run, in ``signoff/pending``
+     - Closed by LR11: 0.56 % at worst of eight samples in the sign-off run
    * - SR2
      - Without mismatch the margin is about 0.1 %: +0.89 % at ff_hot after a
        1 ms ramp with ``vdet`` at 0.5 V.
@@ -403,13 +468,13 @@ extracted from their layout.
      - The start-up rows run after ramps of 1 us, 10 us and 1 ms at every
        corner.
      - ``startup_low``, ``startup_mid``, ``startup_high``
-     - Closed: 0.85 % at worst (ff_hot, 1 ms ramp) in the sign-off run
+     - Closed: 0.31 % at worst (ff_hot, 1 ms ramp) in the sign-off run
    * - SR4
      - A host built to the earlier 8 us of settling misses 1 % at ff_hot
        after ramps of 1 to 5 us (+1.14 to +1.24 %).
      - Change of the host interface
-     - The datasheet gives 12 us and states that it replaces 8 us, with the
-       cost of 8 us.
+     - The datasheet gave 12 us and stated that it replaced 8 us, with the
+       cost of 8 us. It now gives 48 us (LR11) with the cost of 12 us.
      - Reading the datasheet
      - Closed
    * - SR5
@@ -418,6 +483,81 @@ extracted from their layout.
      - The start-up figures are taken from the sign-off run with 12 us.
      - Reading the datasheet
      - Closed
+   * - RV1
+     - The core bench read its bleed current in an operating point with
+       ``sel`` low, where the new switch is open, and printed -0.012 nA, so
+       the figure of IR2 measured nothing.
+     - Bench measures the wrong thing
+     - A second operating point selects the row and ends the reset, so the
+       followers sit at the clamp and leave column 0 to its bleed.
+     - ``settling`` bench of ``signoff/core.toml``, ``bleed_na``
+     - Closed: 344.9 nA at tt, 334.8 to 345.6 nA at the other corners and 539 nA at ss_cold, in the sign-off run of the core
+   * - RV2
+     - A column now holds its level after ``sel`` falls, where the bleed
+       used to drain it, so a read without ``dyrst`` before it reads the
+       previous level, and ``dyrst`` takes the whole column charge, about
+       1 pC with a peak of 287 uA a column at ss_cold, against 3.3 fC
+       before. The benches hold vss ideal.
+     - Host timing and supply noise
+     - The datasheet makes ``dyrst`` before every ``sel`` a rule and states
+       the charge and peak current. A check of one read for vss bounce on a
+       real vss path belongs to the drawn row (LR6).
+     - Reading the datasheet; the drawn row
+     - Open for the vss check, with LR6; the rule is stated
+   * - RV3
+     - Timing on shared columns was neither stated nor tested: the bench
+       drove one ``dyrst`` for every row and never selected the second row,
+       so it covered neither another row's read between the two reads of
+       the first nor a ``dyrst`` of one row only.
+     - Host timing
+     - The datasheet gives the rules for rows that share columns. The second
+       row in the bench has its own ``dyrst`` and ``sel`` and is read
+       twice between the reads of the first, and its reset falls half a
+       frame later.
+     - ``shared_column`` bench
+     - Closed: 0.0023 % at worst (ss_cold) in the sign-off run, and the fault with every switch closed reads 0.25 to 0.42 %
+   * - RV4
+     - One second row cannot bound the array: at ff_hot the signal moved by
+       0.0057 %, in proportion to the signal, which points at the second
+       row's load on the settling rather than its leakage.
+     - The row count had no measure
+     - The rows that a column allows come from the ``column_load`` bench,
+       from an unselected row's capacitance with the column wire against the
+       1 pF that the swing, INL and settling rows use. The shared-column row
+       keeps the second row's load and activity together, as a host meets
+       them.
+     - ``column_load`` bench, stretch rows ``shared_column_rows`` and
+       ``unselected_row_capacitance``
+     - Closed: 9.4 to 10.5 fF a row and 47 to 49 rows on a 1 pF column over the corners (``signoff sim signoff/row.toml column_load``, commit 551f162d8e84)
+   * - RV5
+     - At 20 nA each read kicks the bleed line further, so at the first
+       sample at ss_cold the bleed carries 470 nA against 382 nA, and the
+       core bench still topped the line up for 80 nA.
+     - Bench measures the wrong thing; margin
+     - The core bench tops the line up with 10.9 nA again. The swing, INL
+       and settling rows hold with the larger current.
+     - ``output_swing``, ``output_inl``, ``column_settling_both``,
+       ``core_column_settling``
+     - Closed: linear swing 0.88 V, INL 0.27 % and settling 0.57 mV at worst (ss_cold), core settling 0.68 mV (ss_cold), in the sign-off run
+   * - RV6
+     - The start-up change was not in the datasheet or in
+       ``signoff/pending``, and its figures came from leaves drawn before the
+       switch.
+     - Documentation
+     - The datasheet's power-up timing and start-up figures are those of the
+       sign-off run on the redrawn leaves, and the mismatch row left
+       ``signoff/pending`` once met.
+     - Reading the datasheet
+     - Closed
+   * - RV7
+     - The layout was behind the schematic: the column discharge had four
+       ports, and ``sel`` did not reach it in the core.
+     - The row benches would run a wrong netlist
+     - The column discharge is redrawn with the switch in a row above its
+       bleed, 26.1 um wide and 8.2 um tall, and ``sel`` reaches both column
+       discharges in the core.
+     - LVS and DRC in ``signoff/core.toml``
+     - Closed: LVS match and no DRC error in the sign-off run of the core
    * - IR1
      - Once the leaves are drawn the row benches simulate the extracted
        leaves and kind models runs no LVS, so a leaf fault that patches only
@@ -441,7 +581,7 @@ extracted from their layout.
        20 nA.
      - ``settling`` bench of ``signoff/core.toml``, which prints
        ``branch_na`` and ``bleed_na``
-     - Closed, 81.4 nA a branch and 344 nA a bleed (column at 0.8 V) at tt
+     - Closed, 81.5 nA a branch and 344.9 nA a bleed (column at 0.8 V) at tt, with the bleed read as RV1 asks
    * - IR3
      - The model's block run of one pixel with the shared half at the row's
        20 nA would put 220 nA in each branch and move the level shift, a dark
@@ -471,8 +611,152 @@ extracted from their layout.
      - ``model/sbdi_row_tb.sv`` in ``make test``, with a row that never
        writes its columns as a case that must fail
      - Closed
+   * - IR6
+     - The ``model`` bench's netlist holds only the cells of its ``cell``
+       list, so once the row is drawn its row run would simulate the
+       schematic row without line loads.
+     - Model agreement measured on the wrong row
+     - ``sbdi_row`` joins the model bench's ``cell`` list when it is drawn,
+       and the probes of the row's lines move to the drawn nets.
+     - ``model`` bench on the drawn row
+     - Open, with LR6
+   * - IR7
+     - A listed parent can hide its children's layouts, and the loop and
+       mirror benches, which break a loop inside a pixel, cannot run on a
+       flat drawn row.
+     - Rows measured on the wrong netlist
+     - The loop and mirror benches stay on the extracted leaves with line
+       sections from the drawn row's extraction, and the ``cells.spice`` of
+       the loop and frame decks shows which netlist each simulated.
+     - The loop and frame decks' netlists once the row is drawn
+     - Open, with LR6
+   * - IR8
+     - The start-up rows had no exit if a corner still missed, and a 1 ms
+       ramp would have been read during the ramp.
+     - Rows could not end
+     - The ``startup`` deck derives its clear and its first frame from
+       ``ramp``, and every corner and ramp is met.
+     - ``startup_low``, ``startup_mid``, ``startup_high``
+     - Closed
+   * - IR9
+     - One piece of work held a new circuit and the whole row's drawing and
+       would have drawn the row before the clear changed its leaves.
+     - Planning
+     - The clear and its leaves came first; the shared columns and the
+       settling came next, and the drawn row comes after them (LR6).
+     - The order of the work
+     - Closed
+   * - IR10
+     - A new pin changes the architecture and must reach the core, the
+       model and the model's benches too.
+     - Change of the interface
+     - The clear was reviewed before it was drawn (CR1 to CR4), and
+       ``clr_b`` reaches every instance of the row and its leaves. The bleed
+       switch's ``sel`` pin on the column discharge was reviewed in the same
+       way (RV1 to RV7) and reaches every instance.
+     - LVS of the core; the benches that instantiate the leaves
+     - Closed
+   * - IR11
+     - Running the mismatch row at every corner and ramp would be 120
+       start-up runs, far past 30 minutes of CI.
+     - CI time
+     - The mismatch row runs at ff_hot after a 1 us ramp; the nominal
+       start-up rows at every corner and ramp.
+     - ``startup_low_mismatch``
+     - Closed: @@CITIME@@
+   * - IR12
+     - The three-attempt exit would have covered rows that are met, and a
+       row that a longer settling reaches by construction.
+     - Planning
+     - The row must be met; attempts are recorded only if runs contradict
+       the analysis. They did not.
+     - ``startup_low_mismatch``
+     - Closed
+   * - IR13
+     - A preset in every pixel would widen the leaves that the drawing of
+       the row counts on, and a change on the schematic only would not be
+       judged.
+     - Layout
+     - No leaf of the pixel changed. The changed leaves (the column
+       discharge and the shared half) are drawn and pass LVS in the core's
+       configuration, and the column discharge keeps its 26.1 um.
+     - LVS in ``signoff/core.toml``
+     - Closed
+   * - IR14
+     - A new settling time and a new circuit were to be drawn without
+       review.
+     - Planning
+     - The settling, the bleed switch and the bleed bias were reviewed
+       before they were drawn, which gave RV1 to RV7.
+     - This table
+     - Closed
+   * - IR15
+     - Records made in the middle of the work would be stale, and the table
+       of timing violations came from hand runs that a new timing voids.
+     - Documentation
+     - The records were made on the committed design and name their
+       commits; the violation table comes from named ``signoff sim`` runs
+       with the new timing.
+     - ``make noise-power``, ``make transfer``, the datasheet's power-up
+       section
+     - Closed
+   * - IR16
+     - The load of an unselected row named only its junctions and the
+       select pair's leakage, but its discharge device and the new bleed
+       switch sit on the column too.
+     - Documentation
+     - The ``column_load`` bench runs a whole unselected row, so its
+       figures hold all three.
+     - ``column_load`` bench
+     - Closed
+   * - IR17
+     - Biasing only the selected row's bleed line would break met rows: its
+       14 pF of decoupling could not be recharged at each read, and the
+       clear uses the same line.
+     - Design
+     - The line stays biased and only each column's bleed path is switched,
+       on ``sel``.
+     - ``shared_column_signal``, the start-up rows
+     - Closed
+   * - IR18
+     - The datasheet's load per row and number of rows had no bench.
+     - Documentation
+     - The ``column_load`` bench prints an unselected row's current across
+       the column's range and its capacitance at every corner, and the rows
+       whose load and wire fit within 1 pF.
+     - ``column_load`` bench
+     - Closed: 9.4 to 10.5 fF a row and 47 to 49 rows on a 1 pF column over the corners (``signoff sim signoff/row.toml column_load``, commit 551f162d8e84)
+   * - IR19
+     - The drawing of the row counts on the column discharge's width, and
+       only the half and the frontend had a width bound.
+     - Layout
+     - The column discharge stays 26.1 um wide, and ``sel`` reaches it in
+       the core's script.
+     - LVS in ``signoff/core.toml``
+     - Closed
+   * - IR20
+     - A fifth pin breaks the four-pin instances in three benches and the
+       core, and the context of the row's planted fault.
+     - Benches and faults
+     - Every instance has the new pin, the patch of ``row_mirror_on_bleed``
+       was rebuilt, and ``bleed_switch_closed`` holds every switch closed.
+     - Faults ``row_mirror_on_bleed`` and ``bleed_switch_closed``
+     - Closed: ``row_mirror_on_bleed`` reads 7.1 to 62.9 % on ``model_agreement`` and ``bleed_switch_closed`` 0.25 to 0.42 % on ``shared_column_signal``
 
 The same reviewer could not reproduce the dead zone of a standard select gate
 in a DC sweep. In the read itself, with the bleed at 320 nA and 500 ns to
 settle, the standard pair gives a linear swing of 68 mV and an INL of 5.8 % at
 ss_cold, against 0.91 V and 0.16 % with the low-threshold pair.
+
+The reviewer of the bleed switch also ran the following on the schematic, with
+the bleed bias still at 80 nA, and found no fault in them. With the second
+row's reset asserted or released 200 ns before each sample, the signal moved by
+50 uV and 45 uV (0.006 %) at ff_hot. The switch drops about 1 mV at 320 nA,
+and the lowest sample at ss_cold is 0.070 V with and without it. The rising
+edge of ``sel`` comes while the column sits at 0 V, and the falling edge after
+the samples. With 48 us of settling the first frame at ff_hot was within
+0.024, 0.073 and 0.047 % (0.625 nA, 1.25 and 2 nA, 5 nA) after a 1 us ramp with
+``vdet`` at 0.25 V, and within 0.015, 0.076 and 0.058 % after a 1 ms ramp with
+``vdet`` at 0.5 V, the case that read +0.89 % with 12 us. Nothing was run on
+the extracted leaves, with more than one unselected row, or with a resistive
+vss.

@@ -545,8 +545,10 @@ Corner crossings
 
 Each block's shortest bench was run once at the crossings that the supply and
 temperature ranges allow, with the leaves extracted and no mismatch, by
-``make crossings`` on 2026-12-22 on the row with the power-up clear as it
-stands (logs in build/crossings). The benches are ``mirror`` for the shared
+``make crossings`` on 2026-12-22 on the row with the power-up clear, before
+the bleed switch and with the bleed bias at 80 nA (logs in build/crossings).
+They were not run again after those changes, except the power at ff with high
+passives below. The benches are ``mirror`` for the shared
 half, ``loop`` for the pixel half, ``swing`` for the frontend and the column
 discharge, ``frame`` for the row clock and the whole row, and ``efficiency``
 for a pixel with the shared half. The crossings are ff at 70 C and 1.62 V
@@ -628,8 +630,10 @@ Every block keeps working at the crossings, and every row that is met at the
 five corners is met there, the common-mode margin over range included. The
 power at ff with high passives is 0.324 uW, over 0.3 uW, so ``make
 crossings`` ends with an error there. It is not a row, since the
-specification gives power at the typical corner only (0.271 uW), and it rose
-from 0.297 uW before the clear, all of it the bleed bias at 80 nA.
+specification gives power at the typical corner only. It was 0.297 uW before
+the clear and 0.324 uW with the bleed bias at 80 nA, and with the bias back at
+20 nA it is 0.312 uW (``signoff sim crossings/passives.toml frame --corner
+ff_passive_high --samples 0``, commit 551f162d8e84).
 
 Matching across the global lines
 --------------------------------
@@ -774,3 +778,24 @@ conditional expression, which this ngspice evaluated to 0 without an error,
 so a run with a glitch read like one without. The amplitude is now
 ``-vdd * min(1, clear_pulse * 1e9)``, which a one-line deck showed to give
 -1.8 V with a 1 us pulse and 0 V without.
+
+Leakage of an unselected row at ff_hot
+--------------------------------------
+
+The ``column_load`` bench on the extracted leaves (``signoff sim
+signoff/row.toml column_load``, commit 551f162d8e84) found an unselected row
+driving 1.05 nA into a column at 0 V and 0.45 nA at 1.5 V at ff_hot, with its
+integration nodes in reset, against 21 pA at tt and 30 pA or less at ff_hot
+with the nodes at the clamp. The follower's source then sits high, and the
+low-threshold select pair leaks from it into the column. The standard pair,
+which leaks far less, gave a dead zone near 0.8 to 1 V at 1.62 V and 0 C (Dead
+zone of the select switch), so the pair stays. With 31 such rows on a column
+the leakage is about 10 % of the 320 nA bleed and lifts both samples of a read
+by about 4 mV, an estimate that was not simulated with many rows. The
+``shared_column`` bench covers one such row. A longer select device, or a
+switch that pulls the follower's source down while the row is unselected,
+would cut the leakage, and neither was tried.
+
+The capacitance of an unselected row on a column is 9.4 to 10.5 fF extracted,
+against 2.9 fF on the schematic at tt, because the column's own metal in the
+frontend and the column discharge is extracted too.

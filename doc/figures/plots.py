@@ -582,7 +582,7 @@ def startup_figure():
         groups.setdefault(f"{1e9 * current:g} nA", []).append(str(pixel))
     placement = "; ".join(f"pixels {', '.join(members)} at {current}" for current, members in groups.items())
     footnote(figure, [starts[corner]["folder"] for corner in shown], shown,
-             f" Clear released 2 us and reset 14 us after a 10 us supply ramp, {placement}.")
+             f" Clear released 2 us and reset 50 us after a 10 us supply ramp, {placement}.")
     figure.subplots_adjust(left=0.11, right=0.98, top=0.97, bottom=0.22, wspace=0.35)
     save(figure, "startup.png")
     return starts, worst

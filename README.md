@@ -7,8 +7,8 @@ the detector current on a 0.5 pF MIM capacitor and drives its own 1 pF column
 through a source follower. The reference half of every pixel's buffer
 amplifier (tail source, reference input and mirror diode) is built once at the
 row end and reaches the eight pixels through two global lines, `tail` and
-`mirror`. Each column is discharged by a clocked device before it is read, so
-there is no static column load.
+`mirror`. Each column is discharged by a clocked device before it is read and
+bled only while its row is selected, so rows can share columns.
 
 ```
  ibias vdet                   det0            det7
@@ -51,16 +51,16 @@ leaves, with the row on the extracted leaves.
 |---|---|---|---|---|---|
 | injection efficiency, 1 to 5 nA | 0.95 min | 0.990 | 0.989 | ff_hot | extracted leaves |
 | injection efficiency at 1 nA (stretch) | 0.95 min | 0.977 | 0.975 | ff_hot | extracted leaves |
-| detector-bias spread, pooled variance | 36 mV^2 max | 0.98 mV^2 | | tt, 30 samples | extracted leaves |
+| detector-bias spread, pooled variance | 36 mV^2 max | 1.00 mV^2 | | tt, 30 samples | extracted leaves |
 | linear output swing | 0.8 V min | 0.98 V | 0.88 V | ss_cold | extracted leaves |
-| output INL | 1 % max | 0.15 % | 0.19 % | ff_hot | extracted leaves |
-| column settling, 500 to 550 ns | 5 mV max | 0.28 mV | 0.28 mV | tt | extracted leaves |
+| output INL | 1 % max | 0.15 % | 0.27 % | ss_cold | extracted leaves |
+| column settling, 500 to 550 ns | 5 mV max | 0.26 mV | 0.32 mV | ff_hot | extracted leaves |
 | input-referred noise | 400 e max | 1298 e, missed (out of reach) | | tt | extracted leaves |
-| power per pixel | 0.3 uW max | 0.271 uW | | tt | extracted leaves |
-| function error, typical | 2 % max | 0.50 % | | tt | extracted leaves |
-| function error, every corner | 2 % max | 0.50 % | 0.69 % | ff_hot | extracted leaves |
+| power per pixel | 0.3 uW max | 0.257 uW | | tt | extracted leaves |
+| function error, typical | 2 % max | 0.43 % | | tt | extracted leaves |
+| function error, every corner | 2 % max | 0.43 % | 0.62 % | ff_hot | extracted leaves |
 | loop phase margin, 0.5 to 10 nA | 45 deg min | 64.9 deg | 64.2 deg | sf_cold | extracted leaves |
-| model agreement | 1 % max | 0.23 % | 0.42 % | ff_hot | model against extracted leaves |
+| model agreement | 1 % max | 0.28 % | 0.42 % | ff_hot | model against extracted leaves |
 
 Rows of the project's own, from the same runs:
 
@@ -68,38 +68,44 @@ Rows of the project's own, from the same runs:
 |---|---|---|---|---|---|
 | efficiency on 30 mismatch samples | 0.95 min | | 0.989 | tt, 30 samples | extracted leaves |
 | detector offset at 2.5 nA, vdet 0.42 V | +-1 mV | -0.28 mV | -0.52 mV | ff_hot | extracted leaves |
-| column settling, 450 or 550 ns | 5 mV max | 0.54 mV | 0.55 mV | ss_cold | extracted leaves |
+| column settling, 450 or 550 ns | 5 mV max | 0.54 mV | 0.57 mV | ss_cold | extracted leaves |
 | common-mode loop phase margin | 45 deg min | 62.6 deg | 62.2 deg | fs_cold | extracted leaves |
 | shared mirror peaking | 1 dB max | 0 dB | 0 dB | every corner | extracted leaves |
-| over-range recovery | 1 % max | 0.14 % | 0.36 % | ff_hot | extracted leaves |
+| over-range recovery | 1 % max | 0.14 % | 0.37 % | ff_hot | extracted leaves |
 | over-range neighbours | 1 % max | 0.05 % | 0.06 % | ff_hot | extracted leaves |
 | common-mode loop margin at 15 and 20 nA | 45 deg min | 50.2 deg | 49.1 deg | ff_hot | extracted leaves |
-| first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms | 1 % max | 0.51 % | 0.85 % | ff_hot, 1 ms | extracted leaves |
-| first frame after power-up, 1.25 and 2 nA | 1 % max | 0.18 % | 0.28 % | ff_hot, 1 ms | extracted leaves |
-| first frame after power-up, 5 nA | 1 % max | 0.24 % | 0.37 % | ff_hot, 1 ms | extracted leaves |
-| first frame at 0.625 nA on three mismatch samples | 1 % max | | 1.50 %, missed | ff_hot, 1 us, sample 3 | extracted leaves |
-| core column settling, 450 or 550 ns (drawn core) | 5 mV max | 0.60 mV | 0.62 mV | ss_cold | extracted core |
+| first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms | 1 % max | 0.15 % | 0.31 % | ff_hot, 1 ms | extracted leaves |
+| first frame after power-up, 1.25 and 2 nA | 1 % max | 0.19 % | 0.26 % | ff_hot, 1 ms | extracted leaves |
+| first frame after power-up, 5 nA | 1 % max | 0.17 % | 0.28 % | ff_hot, 1 ms | extracted leaves |
+| first frame at 0.625 nA on eight mismatch samples | 1 % max | | 0.56 % | ff_hot, 1 us, sample 6 | extracted leaves |
+| signal change with a second row on the columns | 0.1 % max | 0.0006 % | 0.0023 % | ss_cold | extracted leaves |
+| core column settling, 450 or 550 ns (drawn core) | 5 mV max | 0.60 mV | 0.68 mV | ss_cold | extracted core |
 
 The drawn core (shared half, pixels 0 and 1, their column discharges and the
 row clock) has no DRC error in the kit's KLayout deck or in Magic's full rules,
 matches its schematic in LVS (59 devices, 12 ports) and covers 24,389 um2
 (280 um by 87 um). Its planted fault, pixel 1 left off the mirror line, is
-caught by LVS. The row configuration carries two planted circuit faults: the
+caught by LVS. The row configuration carries three planted circuit faults: the
 Miller capacitor of `sbdi_half` returned to `tail` in its schematic and its
-layout script, caught by `loop_stability`, and pixel 5's mirror gate taken
-from the bleed line in `sbdi_row`, caught by `model_agreement`.
+layout script, caught by `loop_stability`, pixel 5's mirror gate taken from
+the bleed line in `sbdi_row`, caught by `model_agreement`, and the bleed
+switches of every row held closed, caught by `shared_column_signal`.
+An unselected row loads a column with 9.4 to 10.5 fF over the corners, so a
+1 pF column allows 47 rows with the wire of the drawn core's height; the IP is
+stated for 32 (datasheet, Rows that share columns).
 
 Each block's shortest bench was also run at the corner crossings (ff and ss at
 70 C and 1.62 V, and the passives set against the transistors), and every row
-met at the corners is met there. The power at ff with high passives,
-0.324 uW, is over 0.3 uW; the specification gives power at tt only (design
-notes, Corner crossings).
+met at the corners was met there, before the bleed switch and with the bleed
+bias at 80 nA. The power at ff with high passives, 0.312 uW with the bias at
+20 nA, is over 0.3 uW; the specification gives power at tt only (design notes,
+Corner crossings).
 
-With the power-up clear held for its time, the first frame after power-up
-is within 1 % of the settled frames at every corner after ramps of 1 us to
-1 ms, but on mismatch samples at ff_hot a pixel at 0.625 nA reads up to
-1.50 % high in it (datasheet, Start-up). Everything not met is listed in
-`signoff/pending` with its best figure. The datasheet, `doc/datasheet.rst`, gives the pins, the operating
+With the power-up clear held for its time and 48 us of settling before the
+first reset, the first frame after power-up is within 0.31 % of the settled
+frames at every corner after ramps of 1 us to 1 ms, and within 0.56 % on eight
+mismatch samples at ff_hot (datasheet, Start-up). Everything not met is listed
+in `signoff/pending` with its best figure. The datasheet, `doc/datasheet.rst`, gives the pins, the operating
 conditions, the frame timing with the power-up sequence, these results with their curves, the noise
 against power and the changes from the published circuit.
 
