@@ -89,17 +89,17 @@ echo "op_mirror = $&v(xread.mirror1)"
 echo "op_out = $&v(xread.xpix0.out)"
 echo "op_det = $&v(read_det0)"
 
-* second frame, correlated reads of both rows
-tran 20n 183u
+* first frame, correlated reads of both rows
+tran 20n 82.2u
 let alone = vector(8)
 let shared = vector(8)
 let n = 0
 while n < 8
-  meas tran reset_level find v(alone{$&n}) at=103u
-  meas tran signal_level find v(alone{$&n}) at=182u
+  meas tran reset_level find v(alone{$&n}) at=3u
+  meas tran signal_level find v(alone{$&n}) at=82u
   let alone[n] = reset_level - signal_level
-  meas tran reset_level find v(shared{$&n}) at=103u
-  meas tran signal_level find v(shared{$&n}) at=182u
+  meas tran reset_level find v(shared{$&n}) at=3u
+  meas tran signal_level find v(shared{$&n}) at=82u
   let shared[n] = reset_level - signal_level
   let n = n + 1
 end

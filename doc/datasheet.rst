@@ -488,9 +488,9 @@ noise analysis.
      - extracted leaves
    * - signal change with a second row on the columns
      - 0.1 % max
-     - 0.0006 %
-     - 0.0023 %
-     - ss_cold
+     - 0.0003 %
+     - 0.012 %
+     - ff_hot
      - extracted leaves
    * - core column settling, 450 or 550 ns
      - 5 mV max
@@ -776,9 +776,11 @@ A host that shares columns between rows must keep these rules:
 The ``shared_column`` bench reads a row against the same row sharing its
 eight columns with a second row, whose reset falls half a frame later, whose
 photocurrents run in the opposite order, and which has its own ``dyrst`` and
-``sel`` and is read twice between the two reads of the first. The signal of the
-second frame moves by at most 0.0023 % of full scale (``shared_column_signal``,
-sign-off run):
+``sel`` and is read twice between the two reads of the first. The signal moves
+by at most 0.012 % of full scale (``shared_column_signal``, sign-off run). The
+largest change is at ff_hot, where the second row leaves its reset 1 us before
+the first row's reset-level read, with its integration nodes at the top, where
+its select pair leaks most:
 
 .. list-table::
    :header-rows: 1
@@ -786,15 +788,15 @@ sign-off run):
    * - Corner
      - Largest change of a signal
    * - tt
-     - 0.0006 %
+     - 0.0003 %
    * - ss_cold
      - 0.0023 %
    * - ff_hot
-     - 0.0016 %
+     - 0.0115 %
    * - sf_cold
-     - 0.0014 %
+     - 0.0013 %
    * - fs_cold
-     - 0.0009 %
+     - 0.0007 %
 
 The ``column_load`` bench holds the eight columns of one unselected row at
 levels from 0 to 1.5 V, with its integration nodes in reset and at the clamp,

@@ -377,7 +377,7 @@ extracted from their layout.
      - Own row ``shared_column_signal`` (a second row on the same columns,
        integrating and read between the reads of the first), fault
        ``bleed_switch_closed``, ``column_load`` bench
-     - Closed: 0.0023 % at worst (ss_cold) in the sign-off run, and the fault with every switch closed reads 0.25 to 0.42 %
+     - Closed: 0.012 % at worst (ff_hot) in the sign-off run, and the fault with every switch closed reads 0.26 to 0.43 %
    * - CR1
      - A detector shorted to ground through 1 kOhm during the clear pulls its
        ``det`` and the ``vdet`` line down, its MP takes the tail current and
@@ -515,7 +515,7 @@ extracted from their layout.
        twice between the reads of the first, and its reset falls half a
        frame later.
      - ``shared_column`` bench
-     - Closed: 0.0023 % at worst (ss_cold) in the sign-off run, and the fault with every switch closed reads 0.25 to 0.42 %
+     - Closed: 0.012 % at worst (ff_hot) in the sign-off run, and the fault with every switch closed reads 0.26 to 0.43 %
    * - RV4
      - One second row cannot bound the array: at ff_hot the signal moved by
        0.0057 %, in proportion to the signal, which points at the second
@@ -741,7 +741,7 @@ extracted from their layout.
      - Every instance has the new pin, the patch of ``row_mirror_on_bleed``
        was rebuilt, and ``bleed_switch_closed`` holds every switch closed.
      - Faults ``row_mirror_on_bleed`` and ``bleed_switch_closed``
-     - Closed: ``row_mirror_on_bleed`` reads 7.1 to 62.9 % on ``model_agreement`` and ``bleed_switch_closed`` 0.25 to 0.42 % on ``shared_column_signal``
+     - Closed: ``row_mirror_on_bleed`` reads 7.1 to 62.9 % on ``model_agreement`` and ``bleed_switch_closed`` 0.26 to 0.43 % on ``shared_column_signal``
 
 The same reviewer could not reproduce the dead zone of a standard select gate
 in a DC sweep. In the read itself, with the bleed at 320 nA and 500 ns to

@@ -740,6 +740,16 @@ three side effects, each fixed or stated (design review, RV1 to RV3):
   bleed current no longer drifts from read to read with the line, and the
   INL at ss_cold rose from 0.13 to 0.26 % on the schematic.
 
+The bench first read the second frame. In the first CI run with it, the
+planted fault's five runs of the bench, two at a time, set the length of the
+fault check (499 s), and the whole run took 32.5 minutes. It now reads the
+first frame, 82 us in place of 183 us. The first frame is the harder case: the
+second row leaves its reset 1 us before the reset-level read, with its
+integration nodes at the top, where its select pair leaks most, and at ff_hot
+the signal moved by 0.0115 % against 0.0016 % in the second frame
+(``signoff sim signoff/row.toml shared_column``, both frames on the extracted
+leaves). With the switches held closed it reads 0.26 to 0.43 %.
+
 The ``column_load`` bench sweeps the columns of one unselected row from 0 to
 1.5 V with its integration nodes in reset and at the clamp, and takes the
 current from a dc sweep and the capacitance from a 1 V/us ramp.

@@ -78,7 +78,7 @@ Rows of the project's own, from the same runs:
 | first frame after power-up, 1.25 and 2 nA | 1 % max | 0.19 % | 0.26 % | ff_hot, 1 ms | extracted leaves |
 | first frame after power-up, 5 nA | 1 % max | 0.17 % | 0.28 % | ff_hot, 1 ms | extracted leaves |
 | first frame at 0.625 nA on eight mismatch samples | 1 % max | | 0.56 % | ff_hot, 1 us, sample 6 | extracted leaves |
-| signal change with a second row on the columns | 0.1 % max | 0.0006 % | 0.0023 % | ss_cold | extracted leaves |
+| signal change with a second row on the columns | 0.1 % max | 0.0003 % | 0.012 % | ff_hot | extracted leaves |
 | core column settling, 450 or 550 ns (drawn core) | 5 mV max | 0.60 mV | 0.68 mV | ss_cold | extracted core |
 
 The drawn core (shared half, pixels 0 and 1, their column discharges and the
