@@ -328,7 +328,7 @@ Results
 -------
 
 The figures are from ``signoff run signoff/row.toml`` and ``signoff run
-signoff/core.toml`` in ``.ci/run`` on a clean clone, 2026-12-22 (spec/table.md
+signoff/core.toml`` in ``.ci/run`` on a clean clone of commit bbb5256, 2026-12-22 (spec/table.md
 and spec/values.csv of those runs), over the five corners of the
 specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high),
 ff_hot (ff, 1.98 V, 70 C, passives low), sf_cold and fs_cold (1.62 V, 0 C).

@@ -663,7 +663,8 @@ extracted from their layout.
      - The mismatch row runs at ff_hot after a 1 us ramp; the nominal
        start-up rows at every corner and ramp.
      - ``startup_low_mismatch``
-     - Closed: @@CITIME@@
+     - Closed: ``.ci/run`` took 26 min 53 s on a clean clone of commit
+       bbb5256, 1570 s of it the row configuration
    * - IR12
      - The three-attempt exit would have covered rows that are met, and a
        row that a longer settling reaches by construction.

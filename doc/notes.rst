@@ -545,10 +545,8 @@ Corner crossings
 
 Each block's shortest bench was run once at the crossings that the supply and
 temperature ranges allow, with the leaves extracted and no mismatch, by
-``make crossings`` on 2026-12-22 on the row with the power-up clear, before
-the bleed switch and with the bleed bias at 80 nA (logs in build/crossings).
-They were not run again after those changes, except the power at ff with high
-passives below. The benches are ``mirror`` for the shared
+``make crossings`` on 2026-12-22 on commit bbb5256, with the bleed switch
+and the bleed bias at 20 nA (logs in build/crossings). The benches are ``mirror`` for the shared
 half, ``loop`` for the pixel half, ``swing`` for the frontend and the column
 discharge, ``frame`` for the row clock and the whole row, and ``efficiency``
 for a pixel with the shared half. The crossings are ff at 70 C and 1.62 V
@@ -604,36 +602,34 @@ at 1.62 V and 0 C with low resistance and capacitance, and ff at 1.98 V and
      - 1.01
      - 0.87
      - 0.94
-     - 0.87
+     - 0.88
    * - output_inl (%)
      - 0.12
-     - 0.06
+     - 0.23
+     - 0.26
      - 0.10
-     - 0.21
    * - column_settling_both (mV)
-     - 0.58
-     - 0.94
-     - 0.46
+     - 0.25
+     - 0.96
      - 0.48
+     - 0.22
    * - function_corners (%)
-     - 0.69
-     - 0.41
-     - 0.41
-     - 0.55
+     - 0.62
+     - 0.35
+     - 0.32
+     - 0.49
    * - power_per_pixel (uW)
-     - 0.244
-     - 0.239
-     - 0.234
-     - 0.324
+     - 0.233
+     - 0.226
+     - 0.221
+     - 0.312
 
 Every block keeps working at the crossings, and every row that is met at the
 five corners is met there, the common-mode margin over range included. The
-power at ff with high passives is 0.324 uW, over 0.3 uW, so ``make
+power at ff with high passives is 0.312 uW, over 0.3 uW, so ``make
 crossings`` ends with an error there. It is not a row, since the
 specification gives power at the typical corner only. It was 0.297 uW before
-the clear and 0.324 uW with the bleed bias at 80 nA, and with the bias back at
-20 nA it is 0.312 uW (``signoff sim crossings/passives.toml frame --corner
-ff_passive_high --samples 0``, commit 551f162d8e84).
+the clear and 0.324 uW with the bleed bias at 80 nA.
 
 Matching across the global lines
 --------------------------------
