@@ -805,3 +805,14 @@ would cut the leakage, and neither was tried.
 The capacitance of an unselected row on a column is 9.4 to 10.5 fF extracted,
 against 2.9 fF on the schematic at tt, because the column's own metal in the
 frontend and the column discharge is extracted too.
+
+Capacitance sign in the column-load bench
+-----------------------------------------
+
+The first run of the ``column_load`` bench on the extracted leaves stopped in
+its post script at every corner, with capacitances of -8.8 to -9.9 fF. The
+deck had turned the sign of the ammeter's current for the capacitance as well
+as for the dc current, which it reports as the current that the row drives
+into the column. The ramp's current flows into the row, so the capacitance now
+takes the ammeter's current as it is. The post script's check that every
+capacitance is positive is what stopped the run.
