@@ -1,4 +1,4 @@
-Rows that share columns, a second row unselected and integrating on the columns of the row that reads
+Rows that share columns, a second row integrating and read between the reads of the row that shares its columns
 .include ../cells/sbdi_row.spice
 .include detectors.inc
 .include standard_frame.inc

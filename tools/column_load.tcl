@@ -32,9 +32,9 @@ post::run {
         }
     }
 
-    # an unselected row must hold no current source or sink on the column
+    # the signed current of the largest magnitude
     set magnitudes [lmap value $currents {expr {abs($value)}}]
-    lassign [measure::worst max $magnitudes $labels] largest where
+    lassign [measure::worst max $magnitudes $labels] - where
     post::figure column_current_pa [lindex $currents [lsearch -exact $labels $where]]
     post::note "largest current into a column from an unselected row at $where"
 
