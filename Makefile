@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 .PHONY: frame test unit signoff tools layout crossings transfer noise-power committed
 
-# every target that simulates builds the layouts first, since the row benches run on the extracted leaves
+# every target that simulates builds the layouts first, since the row benches run on the extracted row and leaves
 frame: tools layout
 	$(SIGNOFF) sim signoff/row.toml frame --corner tt
 	@grep -h 'signal[0-7]_mv\|error_pct\|power_uw' build/signoff/row.sim.frame/spec/frame/tt/post.log
@@ -22,10 +22,10 @@ signoff: tools layout
 	done
 
 # each script runs in a folder of its own and writes one flat cell to build/layout/CELL.gds
-layout: $(LEAVES:%=build/layout/%.gds) build/layout/sbdi_core.gds
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/sbdi_core.gds build/layout/sbdi_row.gds
 
-# the core places the drawn leaves
-build/layout/sbdi_core.gds: $(LEAVES:%=build/layout/%.gds)
+# the core and the row place the drawn leaves
+build/layout/sbdi_core.gds build/layout/sbdi_row.gds: $(LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@rm -rf build/layout/$* $@

@@ -36,12 +36,18 @@ Vmeter5 column col5 0
 Vmeter6 column col6 0
 Vmeter7 column col7 0
 
+* an idle digital latch: ngspice's HSPICE mode solves every point of a dc sweep from scratch
+* unless the circuit holds an event-driven instance, and then starts each point from the last
+Aidle0 idle1 idle0 idle_inverter
+Aidle1 idle0 idle1 idle_inverter
+.model idle_inverter d_inverter
+
 .control
 set wr_vecnames
 set wr_singlescale
 op
-echo "op_tail = $&v(xrow.tail1)"
-echo "op_mirror = $&v(xrow.mirror1)"
+echo "op_tail = $&v(xrow.tail)"
+echo "op_mirror = $&v(xrow.mirror)"
 echo "op_out = $&v(xrow.xpix0.out)"
 echo "op_det = $&v(det0)"
 set supply = $&v(vdd)

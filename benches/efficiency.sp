@@ -55,12 +55,18 @@ Vint5 xrow.xpix5.int hold 0
 Vint6 xrow.xpix6.int hold 0
 Vint7 xrow.xpix7.int hold 0
 
+* an idle digital latch: ngspice's HSPICE mode solves every point of a dc sweep from scratch
+* unless the circuit holds an event-driven instance, and then starts each point from the last
+Aidle0 idle1 idle0 idle_inverter
+Aidle1 idle0 idle1 idle_inverter
+.model idle_inverter d_inverter
+
 .control
 set wr_vecnames
 set wr_singlescale
 op
-echo "op_tail = $&v(xrow.tail1)"
-echo "op_mirror = $&v(xrow.mirror1)"
+echo "op_tail = $&v(xrow.tail)"
+echo "op_mirror = $&v(xrow.mirror)"
 echo "op_out = $&v(xrow.xpix0.out)"
 echo "op_det = $&v(det0)"
 
@@ -68,16 +74,22 @@ echo "op_det = $&v(det0)"
 let top = @vdd[dc] - 0.1
 alter vhold = $&top
 dc vlight 0.5 5.5 0.025
-wrdata efficiency_top.txt i(vint0) i(vint1) i(vint2) i(vint3) i(vint4) i(vint5) i(vint6) i(vint7) v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(xrow.tail1) v(xrow.xpix0.out) v(com) v(vdd)
+let tail = v(xrow.tail)
+let out0 = v(xrow.xpix0.out)
+wrdata efficiency_top.txt i(vint0) i(vint1) i(vint2) i(vint3) i(vint4) i(vint5) i(vint6) i(vint7) v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) tail out0 v(com) v(vdd)
 
 let middle = @vdd[dc] - 0.5
 alter vhold = $&middle
 dc vlight 0.5 5.5 0.025
-wrdata efficiency_middle.txt i(vint0) i(vint1) i(vint2) i(vint3) i(vint4) i(vint5) i(vint6) i(vint7) v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(xrow.tail1) v(xrow.xpix0.out) v(com) v(vdd)
+let tail = v(xrow.tail)
+let out0 = v(xrow.xpix0.out)
+wrdata efficiency_middle.txt i(vint0) i(vint1) i(vint2) i(vint3) i(vint4) i(vint5) i(vint6) i(vint7) v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) tail out0 v(com) v(vdd)
 
 let bottom = @vdd[dc] - 0.9
 alter vhold = $&bottom
 dc vlight 0.5 5.5 0.025
-wrdata efficiency_bottom.txt i(vint0) i(vint1) i(vint2) i(vint3) i(vint4) i(vint5) i(vint6) i(vint7) v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(xrow.tail1) v(xrow.xpix0.out) v(com) v(vdd)
+let tail = v(xrow.tail)
+let out0 = v(xrow.xpix0.out)
+wrdata efficiency_bottom.txt i(vint0) i(vint1) i(vint2) i(vint3) i(vint4) i(vint5) i(vint6) i(vint7) v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) tail out0 v(com) v(vdd)
 .endc
 .end

@@ -35,8 +35,8 @@ Ccol7 col7 0 1p
 set wr_vecnames
 set wr_singlescale
 op
-echo "op_tail = $&v(xrow.tail1)"
-echo "op_mirror = $&v(xrow.mirror1)"
+echo "op_tail = $&v(xrow.tail)"
+echo "op_mirror = $&v(xrow.mirror)"
 echo "op_out = $&v(xrow.xpix0.out)"
 echo "op_det = $&v(det0)"
 

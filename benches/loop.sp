@@ -4,7 +4,7 @@ injection loop gain by Tian's method, one pixel and all eight together
 .include ../cells/sbdi_frontend.spice
 .include ../cells/column_discharge.spice
 .include ../cells/row_clock.spice
-.include ../cells/global_line.spice
+.include row_lines.inc
 .include detectors.inc
 .param vdet_bias=0.42 hold_level=1.2
 
@@ -96,11 +96,11 @@ Gph7 det7 com light 0 1n
 Vprobe7 gate7 out7 dc 0 ac 0
 Iprobe7 0 gate7 dc 0 ac 0
 
-* estimated loads of the global lines
-Xtail_line tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 0 global_line
-Xmirror_line mirror0 mirror1 mirror2 mirror3 mirror4 mirror5 mirror6 mirror7 mirror8 0 global_line
-Xsel_b_line sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 0 global_line
-Xbleed_line bleed0 bleed1 bleed2 bleed3 bleed4 bleed5 bleed6 bleed7 bleed8 0 global_line
+* wiring of the drawn row's lines, from its extraction less the extracted leaves' own
+Xtail_line tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 0 row_line wiring=46.1f
+Xmirror_line mirror0 mirror1 mirror2 mirror3 mirror4 mirror5 mirror6 mirror7 mirror8 0 row_line wiring=54.9f
+Xsel_b_line sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 0 row_line wiring=42.4f
+Xbleed_line bleed0 bleed1 bleed2 bleed3 bleed4 bleed5 bleed6 bleed7 bleed8 0 row_line wiring=51.5f
 
 * photocurrent in nA
 Vlight light 0 1

@@ -1,7 +1,7 @@
 loop around the shared mirror, eight pixel halves with det and out held
 .include ../cells/sbdi_shared.spice
 .include ../cells/sbdi_half.spice
-.include ../cells/global_line.spice
+.include row_lines.inc
 .param vdet_bias=0.42 out_level=0.88
 
 Vdd vdd 0 {vdd}
@@ -42,9 +42,9 @@ Xhalf7 vdd 0 det7 tail8 mirror8 out7 vdet preset0 clr0 clr_b sbdi_half
 Vdet7 det7 vdet 0
 Vout7 out7 0 {out_level}
 
-* estimated loads of the global lines
-Xtail_line tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 0 global_line
-Xmirror_line mirror0 mirror1 mirror2 mirror3 mirror4 mirror5 mirror6 mirror7 mirror8 0 global_line
+* wiring of the drawn row's lines, from its extraction less the extracted leaves' own
+Xtail_line tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 0 row_line wiring=46.1f
+Xmirror_line mirror0 mirror1 mirror2 mirror3 mirror4 mirror5 mirror6 mirror7 mirror8 0 row_line wiring=54.9f
 
 * current probe into the drain node of the shared half
 Ixprobe 0 xshared.x dc 0 ac 1

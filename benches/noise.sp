@@ -62,14 +62,14 @@ Xread vdd 0 read_det 0 read_int read_col vdd vdd 0 sbdi_frontend
 Vread_det read_det 0 {vdet_bias}
 Vread_int read_int 0 dc {hold_level} ac 0
 Ccol_read read_col 0 1p
-Xread_bleed 0 read_col 0 xrow.bleed1 vdd column_discharge
+Xread_bleed 0 read_col 0 xrow.bleed vdd column_discharge
 
 .control
 set wr_vecnames
 set wr_singlescale
 op
-echo "op_tail = $&v(xrow.tail1)"
-echo "op_mirror = $&v(xrow.mirror1)"
+echo "op_tail = $&v(xrow.tail)"
+echo "op_mirror = $&v(xrow.mirror)"
 echo "op_out = $&v(xrow.xpix0.out)"
 echo "op_det = $&v(det0)"
 

@@ -84,8 +84,8 @@ Xother_d7 other_det7 com detector iph=0
 set wr_vecnames
 set wr_singlescale
 op
-echo "op_tail = $&v(xread.tail1)"
-echo "op_mirror = $&v(xread.mirror1)"
+echo "op_tail = $&v(xread.tail)"
+echo "op_mirror = $&v(xread.mirror)"
 echo "op_out = $&v(xread.xpix0.out)"
 echo "op_det = $&v(read_det0)"
 

@@ -115,7 +115,7 @@ test efficiency-2.1 {missing level file} -body {
 } -result ok
 
 test efficiency-2.2 {missing tail column} -body {
-    fails [post efficiency efficiency/missing_column] {*no column "v(xrow.tail1)"*}
+    fails [post efficiency efficiency/missing_column] {*no column "tail"*}
 } -result ok
 
 test efficiency-2.3 {last line cut short} -body {
@@ -440,17 +440,17 @@ test column_load-1.2 {worst last, a current into the row} -body {
             [lrange [dict get $run notes] 0 1]
 } -result {0 ok ok ok {{largest current into a column from an unselected row at column 7 at 1.50 V, integration node at the bottom} {largest capacitance of an unselected row on a column at column 7 at 1.50 V, integration node at the bottom}}}
 
-test column_load-1.3 {a taller row allows fewer rows} -body {
+test column_load-1.3 {a longer column a row allows fewer rows} -body {
     set run [post column_load column_load/last {} 200]
     list [dict get $run code] [figure $run rows_per_column 33]
 } -result {0 ok}
 
-test column_load-2.1 {no row height} -body {
-    fails [post column_load column_load/last] {*the row height in um must be given, got ""*}
+test column_load-2.1 {no column length} -body {
+    fails [post column_load column_load/last] {*the undrawn column length of a row in um must be given, got ""*}
 } -result ok
 
-test column_load-2.2 {row height not a number} -body {
-    fails [post column_load column_load/last {} tall] {*the row height in um must be given, got "tall"*}
+test column_load-2.2 {column length not a number} -body {
+    fails [post column_load column_load/last {} tall] {*the undrawn column length of a row in um must be given, got "tall"*}
 } -result ok
 
 test column_load-2.3 {missing file} -body {

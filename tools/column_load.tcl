@@ -3,12 +3,12 @@ source [file join [file dirname [info script]] post.tcl]
 post::run {
     if {[llength $argv] != 1 || ![string is double -strict [lindex $argv 0]]
             || [lindex $argv 0] <= 0} {
-        error "column_load: the row height in um must be given, got \"$argv\""
+        error "column_load: the undrawn column length of a row in um must be given, got \"$argv\""
     }
-    set height [lindex $argv 0]
+    set length [lindex $argv 0]
 
-    # metal2 of 0.5 um, as in the estimate of the row's lines: 30 fF over 240 um
-    set wire [expr {0.125 * $height}]
+    # metal2 of 0.5 um at 0.125 fF/um
+    set wire [expr {0.125 * $length}]
     set column_load 1000.0
 
     set currents {}

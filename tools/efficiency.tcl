@@ -33,8 +33,8 @@ post::run {
         }
 
         # headroom of pixel 0 at the highest current of the range
-        set tail [measure::interp $currents [measure::column $table v(xrow.tail1)] 5e-9]
-        set out [measure::interp $currents [measure::column $table v(xrow.xpix0.out)] 5e-9]
+        set tail [measure::interp $currents [measure::column $table tail] 5e-9]
+        set out [measure::interp $currents [measure::column $table out0] 5e-9]
         set supply [lindex [measure::column $table v(vdd)] 0]
         lappend vsd [expr {$tail - $out}]
         lappend headroom [expr {$supply - $tail}]

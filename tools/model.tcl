@@ -185,7 +185,7 @@ proc model::main {} {
     post::figure supply_v $supply
 
     set log [ngspice $folder row [file join $benches model_row.inc]]
-    foreach name {op_tail op_mirror op_out op_det} {
+    foreach name {op_tail op_mirror op_det} {
         if {![regexp -line "^$name = (\\S+)" $log -> value]} {
             error "model: row.log holds no $name"
         }

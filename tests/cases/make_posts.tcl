@@ -105,7 +105,7 @@ proc efficiency_tables {lights design} {
             lappend names $kind$pixel)
         }
     }
-    lappend names v(xrow.tail1) v(xrow.xpix0.out) v(com) v(vdd)
+    lappend names tail out0 v(com) v(vdd)
 
     set tables {}
     foreach level {top middle bottom} {
@@ -164,7 +164,7 @@ write_case [file join $folder last] [efficiency_tables $lights $last]
 
 set tables [efficiency_tables $few $first]
 write_case [file join $folder missing_file] [dict remove $tables efficiency_bottom.txt]
-write_case [file join $folder missing_column] [drop_column $tables efficiency_middle.txt v(xrow.tail1)]
+write_case [file join $folder missing_column] [drop_column $tables efficiency_middle.txt tail]
 write_case [file join $folder garbled] $tables
 garble [file join $folder garbled] efficiency_top.txt 7 \
         [string range [row [lindex [dict get $tables efficiency_top.txt] 1 6]] 0 170]
