@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := sbdi_shared sbdi_half sbdi_frontend column_discharge row_clock
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: frame test unit signoff tools layout crossings transfer noise-power committed
+.PHONY: frame test unit signoff tools layout crossings resistance transfer noise-power committed
 
 # every target that simulates builds the layouts first, since the row benches run on the extracted row and leaves
 frame: tools layout
@@ -48,6 +48,10 @@ build/crossings/%.log: tools layout
 		$(SIGNOFF) sim $$config $* --samples 0 "$$@" || status=1; \
 	done > $@.part 2>&1; \
 	mv $@.part $@; grep -h '^== \|^row ' $@; exit $$status
+
+# outside CI: eight columns read on the drawn row with the resistance of its wires, about 15 minutes
+resistance: tools layout
+	$(SIGNOFF) sim resistance/drawn_row.toml swing --corner tt
 
 tools:
 	@test -n "$$PDK_ROOT" || { echo "make: PDK_ROOT is not set; it must point at the folder that holds sky130A" >&2; exit 1; }
