@@ -181,19 +181,19 @@ whole range.
      - 0.5 V
    * - tt
      - +1.49 mV (3.0 %)
-     - -0.28 mV (-0.6 %)
+     - -0.26 mV (-0.5 %)
      - -0.96 mV (-1.9 %)
    * - ss_cold
      - +1.97 mV (3.9 %)
-     - -0.08 mV (-0.2 %)
+     - -0.06 mV (-0.1 %)
      - -0.64 mV (-1.3 %)
    * - ff_hot
      - +0.97 mV (1.9 %)
-     - -0.52 mV (-1.0 %)
+     - -0.50 mV (-1.0 %)
      - -1.28 mV (-2.6 %)
    * - sf_cold
      - +0.64 mV (1.3 %)
-     - -0.37 mV (-0.7 %)
+     - -0.35 mV (-0.7 %)
      - -1.57 mV (-3.1 %)
    * - fs_cold
      - +4.36 mV (8.7 %)
@@ -327,17 +327,19 @@ no setting for it, and it was not run again.
 Results
 -------
 
-The figures are from ``signoff run signoff/row.toml`` and ``signoff run
-signoff/core.toml`` in ``.ci/run`` on a clean clone of commit bbb5256, 2026-12-22 (spec/table.md
-and spec/values.csv of those runs), over the five corners of the
+The figures are from ``signoff run`` on ``signoff/row.toml``,
+``signoff/drawn_row.toml`` and ``signoff/core.toml`` (spec/table.md and
+spec/values.csv of those runs, RUNNAME), over the five corners of the
 specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high),
 ff_hot (ff, 1.98 V, 70 C, passives low), sf_cold and fs_cold (1.62 V, 0 C).
-Every row of the row configuration simulates the five leaves as extracted from
-their layout (capacitance only) inside the schematic parents ``sbdi_pixel``
-and ``sbdi_row``, which carry the estimated loads of the global and clock
-lines. The core's row simulates the whole drawn core as extracted. The noise
-figure is an estimate from ``.noise`` plus kTC, since ngspice has no periodic
-noise analysis.
+Every bench that holds the row simulates the whole drawn row as extracted
+(capacitance only), and the loop and mirror benches, which break a pixel's
+loop inside the pixel, simulate the extracted leaves with line sections
+whose capacitance is the drawn row's extracted line wiring. The model's
+parameters come from block runs on the extracted leaves, and its row run is
+the extracted row. The core's and the drawn row's own rows simulate the drawn
+core and the drawn row as extracted. The noise figure is an estimate from
+``.noise`` plus kTC, since ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -353,145 +355,163 @@ noise analysis.
      - 0.990
      - 0.989
      - ff_hot
-     - extracted leaves
+     - extracted row
    * - injection efficiency at 1 nA (stretch)
      - 0.95 min
      - 0.977
      - 0.975
      - ff_hot
-     - extracted leaves
+     - extracted row
    * - detector-bias spread, pooled variance
      - 36 mV^2 max
-     - 1.00 mV^2
+     - 0.91 mV^2
      -
      - tt, 30 samples
-     - extracted leaves
+     - extracted row
    * - linear output swing
      - 0.8 V min
      - 0.98 V
      - 0.88 V
      - ss_cold
-     - extracted leaves
+     - extracted row
    * - output INL
      - 1 % max
-     - 0.15 %
-     - 0.27 %
+     - 0.14 %
+     - 0.25 %
      - ss_cold
-     - extracted leaves
+     - extracted row
    * - column settling, 500 to 550 ns
      - 5 mV max
-     - 0.26 mV
-     - 0.32 mV
+     - 0.22 mV
+     - 0.35 mV
      - ff_hot
-     - extracted leaves
+     - extracted row
    * - input-referred noise
      - 400 e max
      - 1298 e, missed
      -
      - tt
-     - extracted leaves
+     - extracted row
    * - power per pixel
      - 0.3 uW max
-     - 0.257 uW
+     - 0.258 uW
      -
      - tt
-     - extracted leaves
+     - extracted row
    * - function error (frame of eight currents)
      - 2 % max
      - 0.43 %
      - 0.62 %
      - ff_hot
-     - extracted leaves
+     - extracted row
    * - loop phase margin, 0.5 to 10 nA
      - 45 deg min
      - 64.9 deg
      - 64.2 deg
      - sf_cold
-     - extracted leaves
+     - extracted leaves, drawn line loads
    * - model against transistors, integrated output
      - 1 % max
-     - 0.28 %
-     - 0.42 %
+     - 0.26 %
+     - 0.39 %
      - ff_hot
-     - model, and extracted leaves
+     - model, and extracted row
    * - efficiency on 30 mismatch samples
      - 0.95 min
      -
      - 0.989
      - tt, 30 samples
-     - extracted leaves
+     - extracted row
    * - detector offset at 2.5 nA
      - +-1 mV
-     - -0.28 mV
-     - -0.52 mV
+     - -0.26 mV
+     - -0.50 mV
      - ff_hot
-     - extracted leaves
+     - extracted row
    * - column settling, 450 or 550 ns
      - 5 mV max
+     - 0.48 mV
      - 0.54 mV
-     - 0.57 mV
      - ss_cold
-     - extracted leaves
+     - extracted row
    * - common-mode loop phase margin
      - 45 deg min
-     - 62.6 deg
+     - 62.5 deg
      - 62.2 deg
      - fs_cold
-     - extracted leaves
+     - extracted leaves, drawn line loads
    * - shared mirror peaking
      - 1 dB max
      - 0 dB
      - 0 dB
      - every corner
-     - extracted leaves
+     - extracted leaves, drawn line loads
    * - recovery after four times full scale
      - 1 % max
-     - 0.14 %
-     - 0.37 %
+     - 0.11 %
+     - 0.33 %
      - ff_hot
-     - extracted leaves
+     - extracted row
    * - neighbours of a pixel over range
      - 1 % max
-     - 0.05 %
-     - 0.06 %
-     - ff_hot
-     - extracted leaves
+     - 0.07 %
+     - 0.09 %
+     - sf_cold
+     - extracted row
    * - common-mode loop margin at 15 and 20 nA
      - 45 deg min
      - 50.2 deg
      - 49.1 deg
      - ff_hot
-     - extracted leaves
+     - extracted leaves, drawn line loads
    * - first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms
      - 1 % max
-     - 0.15 %
-     - 0.31 %
+     - 0.22 %
+     - 0.30 %
      - ff_hot, 1 ms
-     - extracted leaves
+     - extracted row
    * - first frame after power-up, 1.25 and 2 nA
      - 1 % max
-     - 0.19 %
-     - 0.26 %
-     - ff_hot, 1 ms
-     - extracted leaves
+     - 0.24 %
+     - 0.24 %
+     - tt, 10 us
+     - extracted row
    * - first frame after power-up, 5 nA
      - 1 % max
-     - 0.17 %
-     - 0.28 %
+     - 0.20 %
+     - 0.25 %
      - ff_hot, 1 ms
-     - extracted leaves
+     - extracted row
    * - first frame at 0.625 nA on eight mismatch samples
      - 1 % max
      -
-     - 0.56 %
-     - ff_hot, 1 us, sample 6
-     - extracted leaves
+     - 0.47 %
+     - ff_hot, 1 us, sample 1
+     - extracted row
    * - signal change with a second row on the columns
      - 0.1 % max
-     - 0.0003 %
+     - 0.0006 %
      - 0.012 %
      - ff_hot
-     - extracted leaves
+     - extracted row
+   * - rows on one column (stretch)
+     - 32 min
+     - 39
+     - 38
+     - fs_cold
+     - extracted row
+   * - capacitance of an unselected row on a column (stretch)
+     - 21 fF max
+     - 15.3 fF
+     - 16.2 fF
+     - fs_cold
+     - extracted row
+   * - drawn row column settling, 450 or 550 ns
+     - 5 mV max
+     - 0.48 mV
+     - 0.54 mV
+     - ss_cold
+     - extracted row
    * - core column settling, 450 or 550 ns
      - 5 mV max
      - 0.60 mV
@@ -530,9 +550,16 @@ Column settling
 
 Each column is discharged for 200 ns, released, and sampled 500 ns later. A
 bleed of 320 nA in ``column_discharge`` keeps the follower out of deep weak
-inversion at the sample, so the sample moves by at most 0.32 mV between 500
-and 550 ns, and by at most 0.57 mV over either interval from 450 to 550 ns, at
-any corner. The bleed is closed only while ``sel`` is high.
+inversion at the sample, so the sample moves by at most 0.35 mV between 500
+and 550 ns, and by at most 0.54 mV over either interval from 450 to 550 ns, at
+any corner, on the extracted row. The bleed is closed only while ``sel`` is high.
+
+The discharge pulls each column's charge, about 1 pC, into vss with a peak of
+up to 287 uA a column. Read with the resistance of the drawn row's wires
+(``make resistance``, the ``swing`` deck on the row extracted with
+resistance, tt, commit e7d12b0), the eight columns move by at most 0.50 mV
+over 450 to 550 ns, against 0.48 mV with capacitance only, with the same
+linear swing (0.984 V) and INL (0.14 %).
 
 Loop stability
 ~~~~~~~~~~~~~~
@@ -594,7 +621,7 @@ tt it is:
    * - 1 to 10 kHz
      - 783 e
    * - 10 to 100 kHz
-     - 406 e
+     - 407 e
    * - 100 kHz to 1 MHz
      - 216 e
    * - 1 to 10 MHz
@@ -687,10 +714,10 @@ Start-up
 
 With the supply ramped from 0 to the corner's vdd in 1 us, 10 us or 1 ms,
 ``ibias`` already sunk, and the clear and the reset released as the power-up
-timing asks, the first frame agrees with the third within 0.31 % of full
+timing asks, the first frame agrees with the third within 0.30 % of full
 scale at every corner (a pixel at 0.625 nA at ff_hot after a 1 ms ramp), and
-within 0.15 % at tt (``startup`` bench, extracted leaves, sign-off run). The
-pixels at 1.25 and 2 nA are within 0.26 % and those at 5 nA within 0.28 %.
+within 0.24 % at tt (``startup`` bench, extracted row, sign-off run). The
+pixels at 1.25 and 2 nA are within 0.24 % and those at 5 nA within 0.25 %.
 Without the clear the first frame lost 12 % to 32 % of full scale and the row
 was usable from the third frame.
 
@@ -702,24 +729,24 @@ was usable from the third frame.
      - 10 us ramp
      - 1 ms ramp
    * - tt
-     - 0.05 %
-     - 0.19 %
-     - 0.06 %
-   * - ss_cold
      - 0.04 %
-     - 0.10 %
+     - 0.24 %
+     - 0.04 %
+   * - ss_cold
+     - 0.03 %
+     - 0.15 %
      - 0.03 %
    * - ff_hot
-     - 0.29 %
-     - 0.11 %
-     - 0.31 %
+     - 0.27 %
+     - 0.09 %
+     - 0.30 %
    * - sf_cold
-     - 0.04 %
-     - 0.12 %
+     - 0.03 %
+     - 0.17 %
      - 0.04 %
    * - fs_cold
-     - 0.03 %
-     - 0.12 %
+     - 0.04 %
+     - 0.16 %
      - 0.03 %
 
 The table gives the worst of the three groups of pixels (0.625 nA, 1.25 and
@@ -729,8 +756,10 @@ Mismatch moves each pixel's own level away from the common preset, and a
 pixel at 0.625 nA settles from that offset slowly (Cm n Vt over its
 photocurrent, near 18 us at ff_hot), which the 48 us of settling allow for.
 On eight fixed-seed mismatch samples at ff_hot after a 1 us ramp the worst
-pixel at 0.625 nA reads 0.44, 0.14, 0.28, 0.42, 0.17, 0.56, 0.46 and 0.48 % high in the first frame, within the 1 % of
-the own row ``startup_low_mismatch`` (sign-off run).
+pixel at 0.625 nA reads 0.47, 0.24, 0.36, 0.20, 0.18, 0.27, 0.26 and 0.38 %
+high in the first frame, within the 1 % of the own row
+``startup_low_mismatch`` (sign-off run on the extracted row, whose devices
+draw their mismatch in another order than the extracted leaves did).
 
 The clear places every ``out`` at the level of a pixel at about 0.7 nA. A
 pixel at a larger current climbs to its own level at its photocurrent over
@@ -788,25 +817,28 @@ its select pair leaks most:
    * - Corner
      - Largest change of a signal
    * - tt
-     - 0.0003 %
+     - 0.0006 %
    * - ss_cold
-     - 0.0023 %
+     - 0.0030 %
    * - ff_hot
-     - 0.0115 %
+     - 0.0116 %
    * - sf_cold
-     - 0.0013 %
+     - 0.0016 %
    * - fs_cold
-     - 0.0007 %
+     - 0.0008 %
 
 The ``column_load`` bench holds the eight columns of one unselected row at
 levels from 0 to 1.5 V, with its integration nodes in reset and at the clamp,
 and gives the current that the row drives into each column (dc sweep) and its
 capacitance on each column (a ramp of 1 V/us). The rows that a column allows
-are those whose capacitance, with 10.9 fF of column wire for the 87 um height
-of the drawn core (metal2 at 0.125 fF/um), stays within the 1 pF for which the
-swing, INL and settling rows are met, counting the reading row's own load
-apart. The figures are from ``signoff sim signoff/row.toml column_load`` on
-commit 551f162d8e84, extracted leaves:
+are those whose capacitance, with the row's own column metal as drawn and
+10.4 fF of wire for the other 83 um of the drawn row's 118 um height (metal2
+at 0.125 fF/um), stays within the 1 pF for which the swing, INL and settling
+rows are met, counting the reading row's own load apart. The drawn column runs
+from the row's bottom edge to its bar in the upper channel and crosses every
+bar of the lower channel, so an unselected row now carries about 5 fF more
+than the extracted leaves alone did. The figures are from the sign-off run,
+extracted row:
 
 .. list-table::
    :header-rows: 1
@@ -816,29 +848,27 @@ commit 551f162d8e84, extracted leaves:
      - Largest current into a column
      - Rows on a 1 pF column
    * - tt
-     - 9.7 fF
+     - 15.3 fF
      - 21 pA
-     - 49
+     - 39
    * - ss_cold
-     - 10.0 fF
+     - 15.6 fF
      - -4.7 pA
-     - 48
+     - 39
    * - ff_hot
-     - 9.5 fF
+     - 15.1 fF
      - 1.05 nA
-     - 49
+     - 39
    * - sf_cold
-     - 9.4 fF
+     - 15.1 fF
      - -4.7 pA
-     - 49
+     - 39
    * - fs_cold
-     - 10.5 fF
+     - 16.2 fF
      - 16 pA
-     - 47
+     - 38
 
-A column of 1 pF therefore allows 47 rows. The IP is stated for 32 rows on a
-column, which leaves room for the taller row that the drawing of the whole row
-will give. At
+A column of 1 pF therefore allows 38 rows, and the IP is stated for 32. At
 ff_hot an unselected row whose integration node sits at the top (in reset, or
 dark) drives 1.05 nA into a column at 0 V and 0.45 nA at 1.5 V through its
 low-threshold select pair, and 30 pA or less with its node at the clamp. With
@@ -896,18 +926,55 @@ Unmet items
 Layout
 ------
 
+.. image:: figures/row_layout.png
+
+The whole row is drawn by ``layout/sbdi_row.tcl``, which places the drawn
+leaves and wires them. The pixel pitch is 30 um. Each pixel's leaves are
+stacked in a column between two channels of metal3 bars: its column discharge
+(mirrored) at the bottom over the lower channel, its frontend upside down
+above that, the upper channel, and its half on top. The shared half and the
+row clock sit at the left end over the upper channel. The upper channel holds
+the lines of the halves nearest to them (``tail``, ``mirror``, ``vdet``,
+``preset``, ``clr``, ``clr_b``), then ``vdd``, ``det``, ``vss`` and ``out``,
+then the frontend's lines (``sel``, ``sel_b``, ``rst_b``, ``col``). The lower
+channel holds ``vss`` (2 um wide, for the discharge current of eight columns),
+``bleed``, ``sel`` and ``dyrst``, and the two channels are joined at the row's
+ends. Each column runs on metal2 from its bar to the row's bottom edge, where
+it is a port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn cell
+     - Size
+     - Area
+   * - ``sbdi_row``
+     - 345.5 um by 118.1 um
+     - 40,816 um2
+   * - ``sbdi_core``
+     - 280.4 um by 87.0 um
+     - 24,389 um2
+
+The row has no DRC error in the PDK's KLayout deck or in Magic's full rules
+and matches its schematic in LVS (157 devices, 24 ports). Its height is set by
+the shared half (62.2 um tall), which rises 18.2 um above the pixels' halves,
+and its width by the 30 um pitch and the 103 um of the shared half and the
+clock. Each global line is about 333 um of metal3, with 42 to 57 fF of wiring
+(``tail`` 46 fF, ``mirror`` 55 fF, ``bleed`` 52 fF, ``sel_b`` 42 fF) and 88 fF
+on ``sel``, which runs in both channels, against the 30 fF of the estimate
+that the row carried before it was drawn. ``det`` and ``out`` add about 4 fF
+each. These are the extracted row's capacitances less those of the extracted
+leaves on the same nets.
+
 .. image:: figures/core_layout.png
 
-The shared half, pixels 0 and 1, their column discharges and the row clock are
-drawn by Magic scripts in ``layout/`` with the PDK's device generators. The
-core covers 24,389 um2 (280 um by 87 um), has no DRC error in the PDK's
-KLayout deck or in Magic's full rules, and matches its schematic in LVS
-(59 devices, 12 ports). Each pixel's MP and MN are drawn as the same
-generator units as the fingers of MPS and MNS, in the same orientation and
-with the same dummies and surroundings. A drawn pixel is 88 um wide, where the
-row's line loads were estimated for a 30 um pitch (design notes, Pitch of the
-drawn pixel). The column discharge is 26.1 um wide and 8.2 um tall, with its
-bleed switch in a row of its own above the bleed.
+The drawn core (the shared half, pixels 0 and 1 side by side, their column
+discharges and the row clock) is the specification's core and is kept as its
+own cell. It matches its schematic in LVS (59 devices, 12 ports). In both the
+row and the core each pixel's MP and MN are drawn as the same generator units
+as the fingers of MPS and MNS, in the same orientation and with the same
+dummies and surroundings. The column discharge is 26.1 um wide and 8.2 um
+tall, with its bleed switch in a row of its own above the bleed.
 
 Changes from the published circuit
 ----------------------------------
@@ -986,20 +1053,26 @@ Verification
 ------------
 
 ``make test`` runs the unit tests of the measurement code and the model's own
-bench, draws the layout, and runs ``signoff run`` on ``signoff/row.toml``
-(kind models, the locked rows and the project's own) and ``signoff/core.toml``
-(kind analog, the drawn core). Four planted faults are run on copies of the
-project: the Miller capacitor of ``sbdi_half`` returned to ``tail`` in both
-its schematic and its layout script, which ``loop_stability`` must catch;
-pixel 5's mirror gate taken from the bleed line in ``sbdi_row``, which only
-``model_agreement`` sees among the block runs; the bleed switches of every
-row held closed, which ``shared_column_signal`` must catch; and pixel 1 left
-off the mirror line in the core's layout, which LVS must catch. The records too long
-for CI are make targets: ``make transfer`` (the model's transfer from 0 to
-6 nA at every corner, doc/records), ``make noise-power`` (the noise against
-power at tt, doc/records) and ``make crossings`` (each block's shortest bench
-at the corner crossings).
+bench, draws the layout, and runs ``signoff run`` on ``signoff/core.toml``
+(kind analog, the drawn core), ``signoff/drawn_row.toml`` (kind analog, the
+drawn row, with the column settling of its eight columns) and
+``signoff/row.toml`` (kind models, the locked rows and the project's own).
+Each run's ``cells.spice`` shows the netlist that a bench simulated: the frame
+deck's holds ``sbdi_row, extracted by Magic``, and the loop deck's holds the
+five leaves, each extracted by Magic. Four planted faults are run on copies of
+the project: the Miller capacitor of ``sbdi_half`` returned to ``tail``, which
+``loop_stability`` must catch; pixel 5's mirror gate taken from the bleed
+line, which only ``model_agreement`` sees among the block runs; the bleed
+switches of every column discharge held closed, which
+``shared_column_signal`` must catch; and pixel 1 left off the mirror line in
+the core's layout, which LVS must catch. The first three change a schematic
+and its layout script alike and rebuild the layout. The records too long for
+CI are make targets: ``make transfer`` (the model's transfer from 0 to 6 nA at
+every corner, doc/records), ``make noise-power`` (the noise against power at
+tt, doc/records), ``make crossings`` (each block's shortest bench at the
+corner crossings) and ``make resistance`` (the eight columns of the drawn row
+read with the resistance of its wires at tt).
 
 The plots are made by ``python3 doc/figures/plots.py`` from the outputs of
-``signoff run signoff/row.toml`` and the noise record, and the layout picture
-by ``$PYTHON_EXE doc/figures/core_layout.py`` after ``make layout``.
+``signoff run signoff/row.toml`` and the noise record, and the layout pictures
+by ``$PYTHON_EXE doc/figures/layouts.py`` after ``make layout``.

@@ -279,7 +279,11 @@ extracted from their layout.
        the deep n-well are where the width is won.
      - A configuration of kind analog for the drawn row, and the row
        configuration on the extracted row
-     - Open, the next piece of work
+     - Closed: the row is drawn at a 30 um pitch, 40,816 um2 (345.5 um by
+       118.1 um), with no DRC error and an LVS match; its global lines carry
+       42 to 57 fF of extracted wiring (88 fF on ``sel``); every row met on
+       the extracted leaves is met on the extracted row at every corner
+       (datasheet, Layout and Results)
    * - LR7
      - The detector-bias spread rose from 0.76 to 0.96 mV^2 with the lead
        capacitor, and the cause was not shown.
@@ -503,7 +507,10 @@ extracted from their layout.
        the charge and peak current. A check of one read for vss bounce on a
        real vss path belongs to the drawn row (LR6).
      - Reading the datasheet; the drawn row
-     - Open for the vss check, with LR6; the rule is stated
+     - Closed: on the row extracted with the resistance of its wires
+       (``make resistance``, tt) the eight columns move by at most 0.50 mV
+       over 450 to 550 ns, against 0.48 mV with capacitance only (design
+       notes, Supply bounce in a read)
    * - RV3
      - Timing on shared columns was neither stated nor tested: the bench
        drove one ``dyrst`` for every row and never selected the second row,
@@ -619,7 +626,9 @@ extracted from their layout.
      - ``sbdi_row`` joins the model bench's ``cell`` list when it is drawn,
        and the probes of the row's lines move to the drawn nets.
      - ``model`` bench on the drawn row
-     - Open, with LR6
+     - Closed: ``sbdi_row`` is in the ``cell`` list, and the row run
+       simulates the extracted row; the row fault changes the layout script
+       too and fails ``model_agreement`` by 7.2 to 62.9 % over the corners
    * - IR7
      - A listed parent can hide its children's layouts, and the loop and
        mirror benches, which break a loop inside a pixel, cannot run on a
@@ -629,7 +638,9 @@ extracted from their layout.
        sections from the drawn row's extraction, and the ``cells.spice`` of
        the loop and frame decks shows which netlist each simulated.
      - The loop and frame decks' netlists once the row is drawn
-     - Open, with LR6
+     - Closed: with ``sbdi_row`` listed, the frame deck's ``cells.spice``
+       holds the extracted row and the loop deck's the five extracted
+       leaves, so no 'tool:' row was needed
    * - IR8
      - The start-up rows had no exit if a corner still missed, and a 1 ms
        ramp would have been read during the ramp.

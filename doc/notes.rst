@@ -531,14 +531,59 @@ their bodies are.
 Pitch of the drawn pixel
 ------------------------
 
-The drawn pixel (its half, its frontend and its column discharge, with the
-gaps that the wells need) is 88 um wide, not the 30 um pitch for which the
-row's line loads were estimated, so a drawn row would have global lines of
-about 700 um. At about 0.125 fF/um and 0.25 Ohm/um of metal2 that is some
-90 fF and 175 Ohm a line, against the 30 fF and 60 Ohm that the undrawn row
-carries. The row's benches keep the estimate until the row is drawn. The
-column discharge (16 bleed fingers in one line, 26 um) and the gap beside the
-frontend's deep n-well are the places to win the width back.
+The first drawn pixel (its half, its frontend and its column discharge side
+by side, with the gaps that the wells need) was 88 um wide, not the 30 um
+pitch for which the row's line loads were estimated, so a drawn row would have
+had global lines of about 700 um. The row is now drawn at a 30 um pitch by
+stacking each pixel's leaves in a column: the column discharge at the bottom,
+the frontend upside down above it, a channel of bars, and the half on top, so
+that the half (28.1 um) sets the pitch. The half's and the frontend's pins
+face the same channel, which keeps ``det`` and ``out`` to about 4 fF of
+wiring each. The shared half at the row end is 62.2 um tall against the
+pixel's 44 um half, so the row is 118.1 um tall. The global lines came out at
+42 to 57 fF each over about 333 um of metal3 (``sel``, in both channels,
+88 fF), against the estimate of 30 fF, and the loop and mirror benches now
+carry those values (``signoff extract``, commit b245d0d).
+
+Dc sweeps solved from scratch
+-----------------------------
+
+The ``efficiency`` bench took 133 s at tt and up to 291 s on a mismatch
+sample in the CI run of commit ed27c5e, two thirds of the row configuration's
+simulation time, although the same deck ran in 4 s by hand. signoff starts
+ngspice in its HSPICE compatibility mode, and in that mode a dc sweep solves
+every point from the junction guess, with gmin stepping at most points,
+instead of starting from the previous point. ngspice keeps the old way when
+the circuit holds an event-driven instance, so the decks with dc sweeps
+(``efficiency``, ``column_load`` and the model's pixel runs) hold an idle
+latch of two digital inverters that connects to nothing else. The results
+agree with the sweep from scratch within 2e-14 A in the injected currents,
+and the efficiency bench now takes about 7 s at tt on the extracted row.
+
+Column wire of a drawn row
+--------------------------
+
+The ``column_load`` bench counted 10.9 fF of column wire for each row from
+the drawn core's 87 um height. On the drawn row the first run gave 33 rows at
+tt, because the column's own metal from the row's bottom edge to its bar
+(35 um, crossing every bar of the lower channel) was counted twice, once in
+the extraction and once in the wire of the row's 118 um height. The post
+script now takes the column length that a row adds beyond its drawing
+(83 um, 10.4 fF), and a column of 1 pF allows 38 to 39 rows at the five
+corners (sign-off run of commit e7d12b0).
+
+Supply bounce in a read
+-----------------------
+
+Since the bleed switch, ``dyrst`` takes the whole column charge, about 1 pC a
+column with a peak of 287 uA at ss_cold, and eight columns discharge at once
+into the lower channel's vss bar. That bar is 2 um of metal3 joined to the
+upper channel at both ends of the row. ``make resistance`` reads the eight
+columns of the row extracted with the resistance of its wires (13,585
+resistors) at tt: the samples move by at most 0.50 mV over 450 to 550 ns,
+against 0.48 mV on the capacitance-only extraction, with the same linear swing
+(0.984 V) and INL (0.14 %) (commit e7d12b0). The run takes 13 minutes at one
+corner, so it stays outside CI.
 
 Corner crossings
 ----------------
