@@ -636,8 +636,8 @@ timing cancels the reset kTC and counts the read part twice, and gives
 run above.
 
 The noise against power is recorded by ``make noise-power``, which sweeps
-``ibias`` and runs the noise and frame benches at tt on the extracted leaves
-(record of commit 878a3deafbb5):
+``ibias`` and runs the noise and frame benches at tt on the extracted row
+(record of commit 6eb5611cd627):
 
 .. list-table::
    :header-rows: 1
@@ -650,46 +650,46 @@ The noise against power is recorded by ``make noise-power``, which sweeps
      - Total
    * - 10 nA
      - 0.152 uW
-     - 1357 e
+     - 1358 e
      - 385 e
      - 484 e
      - 1441 e
    * - 14 nA
-     - 0.194 uW
+     - 0.195 uW
      - 1271 e
      - 401 e
      - 497 e
      - 1365 e
    * - 20 nA
-     - 0.257 uW
+     - 0.258 uW
      - 1193 e
      - 418 e
      - 511 e
      - 1298 e
    * - 28 nA
-     - 0.342 uW
-     - 1126 e
+     - 0.343 uW
+     - 1127 e
      - 435 e
      - 525 e
      - 1243 e
    * - 40 nA
-     - 0.469 uW
-     - 1060 e
+     - 0.470 uW
+     - 1061 e
      - 454 e
      - 541 e
-     - 1190 e
+     - 1191 e
    * - 56 nA
-     - 0.638 uW
+     - 0.639 uW
      - 1001 e
      - 473 e
      - 557 e
-     - 1145 e
+     - 1146 e
    * - 80 nA
-     - 0.892 uW
-     - 939 e
+     - 0.894 uW
+     - 940 e
      - 496 e
      - 577 e
-     - 1102 e
+     - 1103 e
 
 The reset part (294 e) and the read part set a floor of 484 to 577 e, which
 rises slowly with ``ibias`` because the column bleeds are mirrored from it.

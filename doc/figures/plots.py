@@ -165,18 +165,19 @@ def conditions(folder):
 
 def netlist(folder):
     path = need(os.path.join(folder, "cells.spice"))
-    states = []
+    states = {}
     with open(path) as handle:
         for line in handle:
             match = re.match(r"^\* (\w+), (.+)$", line.strip())
             if match:
-                states.append("extracted" in match.group(2))
+                states[match.group(1)] = "extracted" in match.group(2)
     if not states:
         raise InputError(f"{relative(path)} names none of its cells")
-    if all(states):
-        return "extracted leaves"
-    if not any(states):
-        return "schematic leaves"
+    kind = "row" if "sbdi_row" in states else "leaves"
+    if all(states.values()):
+        return f"extracted {kind}"
+    if not any(states.values()):
+        return f"schematic {kind}"
     return "partly extracted leaves"
 
 
