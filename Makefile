@@ -25,7 +25,7 @@ signoff: tools layout
 layout: $(LEAVES:%=build/layout/%.gds) build/layout/sbdi_core.gds build/layout/sbdi_row.gds
 
 # the core and the row place the drawn leaves
-build/layout/sbdi_core.gds build/layout/sbdi_row.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/sbdi_core.gds build/layout/sbdi_row.gds: $(LEAVES:%=build/layout/%.gds) layout/leaf_pins.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@rm -rf build/layout/$* $@
