@@ -570,7 +570,7 @@ tt, because the column's own metal from the row's bottom edge to its bar
 the extraction and once in the wire of the row's 118 um height. The post
 script now takes the column length that a row adds beyond its drawing
 (83 um, 10.4 fF), and a column of 1 pF allows 38 to 39 rows at the five
-corners (sign-off run of commit e7d12b0).
+corners (CI run of commit e5d10bf).
 
 Supply bounce in a read
 -----------------------
@@ -589,9 +589,10 @@ Corner crossings
 ----------------
 
 Each block's shortest bench was run once at the crossings that the supply and
-temperature ranges allow, with the leaves extracted and no mismatch, by
-``make crossings`` on 2026-12-22 on commit bbb5256, with the bleed switch
-and the bleed bias at 20 nA (logs in build/crossings). The benches are ``mirror`` for the shared
+temperature ranges allow, with no mismatch, by ``make crossings`` on
+2026-12-23 on commit e5d10bf, with the whole row extracted in the benches that
+hold it and the leaves extracted in the loop and mirror benches (logs in
+build/crossings). The benches are ``mirror`` for the shared
 half, ``loop`` for the pixel half, ``swing`` for the frontend and the column
 discharge, ``frame`` for the row clock and the whole row, and ``efficiency``
 for a pixel with the shared half. The crossings are ff at 70 C and 1.62 V
@@ -614,30 +615,30 @@ at 1.62 V and 0 C with low resistance and capacitance, and ff at 1.98 V and
      - 0.991
      - 0.989
    * - injection_efficiency_1na
-     - 0.974
+     - 0.975
      - 0.975
      - 0.979
      - 0.975
    * - detector_offset (mV)
-     - -0.54
-     - -0.36
-     - -0.08
      - -0.52
+     - -0.34
+     - -0.06
+     - -0.50
    * - loop_stability (deg)
      - 65.8
-     - 66.1
+     - 66.0
      - 64.2
      - 66.0
    * - common_mode_stability (deg)
      - 62.1
      - 63.3
-     - 61.7
-     - 63.3
+     - 61.6
+     - 63.2
    * - overrange_common_mode_stability (deg)
      - 49.0
      - 51.0
      - 49.1
-     - 51.0
+     - 50.9
    * - shared_mirror_damping (dB)
      - 0
      - 0
@@ -649,32 +650,33 @@ at 1.62 V and 0 C with low resistance and capacitance, and ff at 1.98 V and
      - 0.94
      - 0.88
    * - output_inl (%)
-     - 0.12
-     - 0.23
-     - 0.26
-     - 0.10
-   * - column_settling_both (mV)
-     - 0.25
-     - 0.96
-     - 0.48
+     - 0.11
      - 0.22
+     - 0.25
+     - 0.08
+   * - column_settling_both (mV)
+     - 0.21
+     - 0.90
+     - 0.45
+     - 0.24
    * - function_corners (%)
-     - 0.62
-     - 0.35
-     - 0.32
+     - 0.61
+     - 0.34
+     - 0.30
      - 0.49
    * - power_per_pixel (uW)
      - 0.233
-     - 0.226
-     - 0.221
-     - 0.312
+     - 0.227
+     - 0.222
+     - 0.313
 
 Every block keeps working at the crossings, and every row that is met at the
 five corners is met there, the common-mode margin over range included. The
-power at ff with high passives is 0.312 uW, over 0.3 uW, so ``make
+power at ff with high passives is 0.313 uW, over 0.3 uW, so ``make
 crossings`` ends with an error there. It is not a row, since the
 specification gives power at the typical corner only. It was 0.297 uW before
-the clear and 0.324 uW with the bleed bias at 80 nA.
+the clear, 0.324 uW with the bleed bias at 80 nA and 0.312 uW on the extracted
+leaves before the row was drawn.
 
 Matching across the global lines
 --------------------------------
