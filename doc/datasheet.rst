@@ -938,9 +938,10 @@ the lines of the halves nearest to them (``tail``, ``mirror``, ``vdet``,
 ``preset``, ``clr``, ``clr_b``), then ``vdd``, ``det``, ``vss`` and ``out``,
 then the frontend's lines (``sel``, ``sel_b``, ``rst_b``, ``col``). The lower
 channel holds ``vss`` (2 um wide, for the discharge current of eight columns),
-``bleed``, ``sel`` and ``dyrst``, and the two channels are joined at the row's
-ends. Each column runs on metal2 from its bar to the row's bottom edge, where
-it is a port.
+``bleed``, ``sel`` and ``dyrst``. The vss bars of the two channels are joined
+at both ends of the row, and ``sel`` and ``bleed`` come down to the lower
+channel from the row clock and the shared half at the left end. Each column
+runs on metal2 from its bar to the row's bottom edge, where it is a port.
 
 .. list-table::
    :header-rows: 1

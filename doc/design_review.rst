@@ -282,8 +282,8 @@ extracted from their layout.
      - Closed: the row is drawn at a 30 um pitch, 40,816 um2 (345.5 um by
        118.1 um), with no DRC error and an LVS match; its global lines carry
        42 to 57 fF of extracted wiring (88 fF on ``sel``); every row met on
-       the extracted leaves is met on the extracted row at every corner
-       (datasheet, Layout and Results)
+       the extracted leaves is met on the extracted row at every corner in
+       the CI run of commit e5d10bf (datasheet, Layout and Results)
    * - LR7
      - The detector-bias spread rose from 0.76 to 0.96 mV^2 with the lead
        capacitor, and the cause was not shown.
