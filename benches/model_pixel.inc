@@ -31,11 +31,7 @@ Xd det com detector iph=0
 Vhold hold 0 {vdd}
 Vint xpix.int hold 0
 
-* an idle digital latch: ngspice's HSPICE mode solves every point of a dc sweep from scratch
-* unless the circuit holds an event-driven instance, and then starts each point from the last
-Aidle0 idle1 idle0 idle_inverter
-Aidle1 idle0 idle1 idle_inverter
-.model idle_inverter d_inverter
+.include idle_latch.inc
 
 .control
 set wr_vecnames

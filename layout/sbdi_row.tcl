@@ -41,11 +41,10 @@ set bottom(half) [expr {[stack a [expr {$bottom(front) + $height(sbdi_frontend) 
 # placement: instance, leaf, x, tier, orientation (v upside down, h mirrored)
 # the shared half, the clock and the first pixel are 1.5 um apart
 set pitch 30.0
-set start 103.29
-set placements {
-    shared sbdi_shared 0 half {}
-    clock row_clock 90.89 half {}
-}
+set gap 1.5
+set clock [expr {$width(sbdi_shared) + $gap}]
+set start [expr {$clock + $width(row_clock) + $gap}]
+set placements [list shared sbdi_shared 0 half {} clock row_clock $clock half {}]
 
 # the frontend's offset keeps the half's vdd, det, vss and out stubs clear of the frontend's other stubs
 # the discharge is mirrored so that its col pin lies just right of the frontend
