@@ -37,7 +37,9 @@ column level between a reset-level read and a signal read.
 
 A power-up clear (``clr_b``, asserted low) holds every ``det`` at ``vdet``
 and every ``out`` at the level of a pixel at about 0.7 nA while the supply
-comes up, so that the first frame after power-up is valid.
+comes up, so that the first frame after power-up is valid when the ``ibias``
+source already sinks 20 nA at the start of the ramp and can pull the pin below
+vss (Start-up).
 
 The IP has no logic. Its clocks (``rst_b``, ``sel``, ``dyrst``) and the clear
 come from the host, so there is no synthesis flow and no timing sign-off.
@@ -98,7 +100,9 @@ Pins
    * - ``ibias``
      - input, current
      - bias reference, 20 nA sunk by the host; the tail, the shared branch and
-       the column bleeds are mirrored from it
+       the column bleeds are mirrored from it. The first-frame figures of
+       Start-up hold for a source that already sinks 20 nA when the supply
+       ramp starts and can pull the pin below vss
    * - ``vdet``
      - input, voltage
      - detector bias, 0.42 V nominal; the detector common must be at the same
@@ -146,7 +150,9 @@ Operating conditions
        to 0.43 V, and grows outside it (Detector offset against ``vdet``)
    * - ``ibias``
      - 20 nA
-     - sunk from the pin
+     - sunk from the pin. The first-frame figures need a source that sinks
+       20 nA from the start of the supply ramp and can pull the pin below vss
+       (Start-up)
    * - detector
      - 10 Mohm and 0.5 pF to the detector common
      - the figures below are with this detector model
@@ -213,7 +219,9 @@ schematic), which bound the range within 1 mV. A level shift that tracks
 Frame timing
 ------------
 
-Every figure below uses this 100 us frame. Release is the instant at which
+Every figure below uses this 100 us frame, except the linear swing, the INL
+and the column settling, which the ``swing`` deck takes with every pixel at
+5 nA and a read every 4 us in one long frame. Release is the instant at which
 the column is handed from the discharge device to the follower, and the
 column is sampled 500 ns after release. The two reads are subtracted by the
 host (correlated read).
@@ -446,7 +454,7 @@ core and the drawn row as extracted. The noise figure is an estimate from
      - 0 dB
      - every corner
      - extracted leaves, drawn line loads
-   * - recovery after four times full scale
+   * - recovery after four times full scale, pixel back at 2.5 nA
      - 1 % max
      - 0.11 %
      - 0.33 %
@@ -464,25 +472,25 @@ core and the drawn row as extracted. The noise figure is an estimate from
      - 49.1 deg
      - ff_hot
      - extracted leaves, drawn line loads
-   * - first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms
+   * - first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms, ideal ``ibias`` source
      - 1 % max
      - 0.22 %
      - 0.30 %
      - ff_hot, 1 ms
      - extracted row
-   * - first frame after power-up, 1.25 and 2 nA
+   * - first frame after power-up, 1.25 and 2 nA, ideal ``ibias`` source
      - 1 % max
      - 0.24 %
      - 0.24 %
      - tt, 10 us
      - extracted row
-   * - first frame after power-up, 5 nA
+   * - first frame after power-up, 5 nA, ideal ``ibias`` source
      - 1 % max
      - 0.20 %
      - 0.25 %
      - ff_hot, 1 ms
      - extracted row
-   * - first frame at 0.625 nA on eight mismatch samples
+   * - first frame at 0.625 nA on eight mismatch samples, ideal ``ibias`` source
      - 1 % max
      -
      - 0.47 %
@@ -553,6 +561,10 @@ bleed of 320 nA in ``column_discharge`` keeps the follower out of deep weak
 inversion at the sample, so the sample moves by at most 0.35 mV between 500
 and 550 ns, and by at most 0.54 mV over either interval from 450 to 550 ns, at
 any corner, on the extracted row. The bleed is closed only while ``sel`` is high.
+These figures come from the ``swing`` deck, which reads every pixel at 5 nA
+every 4 us in one long frame. The two reads of the standard frame, 79 us
+apart, move more than these (a run of the extracted row with a deck that the
+project does not hold).
 
 The discharge pulls each column's charge, about 1 pC, into vss with a peak of
 up to 287 uA a column. Read with the resistance of the drawn row's wires
@@ -713,13 +725,13 @@ Start-up
 .. image:: figures/startup.png
 
 With the supply ramped from 0 to the corner's vdd in 1 us, 10 us or 1 ms,
-``ibias`` already sunk, and the clear and the reset released as the power-up
-timing asks, the first frame agrees with the third within 0.30 % of full
-scale at every corner (a pixel at 0.625 nA at ff_hot after a 1 ms ramp), and
-within 0.24 % at tt (``startup`` bench, extracted row, sign-off run). The
-pixels at 1.25 and 2 nA are within 0.24 % and those at 5 nA within 0.25 %.
-Without the clear the first frame lost 12 % to 32 % of full scale and the row
-was usable from the third frame.
+``ibias`` sunk by an ideal 20 nA source, and the clear and the reset released
+as the power-up timing asks, the first frame agrees with the third within
+0.30 % of full scale at every corner (a pixel at 0.625 nA at ff_hot after a
+1 ms ramp), and within 0.24 % at tt (``startup`` bench, extracted row,
+sign-off run). The pixels at 1.25 and 2 nA are within 0.24 % and those at
+5 nA within 0.25 %. Without the clear the first frame lost 12 % to 32 % of
+full scale and the row was usable from the third frame.
 
 .. list-table::
    :header-rows: 1
@@ -751,6 +763,17 @@ was usable from the third frame.
 
 The table gives the worst of the three groups of pixels (0.625 nA, 1.25 and
 2 nA, 5 nA) at each corner and ramp.
+
+These first-frame figures, and those of Power-up, hold for an ``ibias``
+source that already sinks 20 nA when the ramp starts and can pull the pin
+below vss, as the ideal source of the start-up runs does. The ramp lifts the
+bias line through the gates of its PMOS units, and only the sink brings it
+back down. A sink that cannot pull the pin below vss (a current mirror, for
+example) brings the tail, the mirror and the preset up late, and the clear
+lets go with every ``out`` preset too low. With such a sink the first two
+frames after a ramp of 1 us or 10 us fail the 1 % at tt, ss_cold, sf_cold and
+fs_cold (runs of the extracted row with decks that the project does not
+hold).
 
 Mismatch moves each pixel's own level away from the common preset, and a
 pixel at 0.625 nA settles from that offset slowly (Cm n Vt over its
@@ -1013,7 +1036,14 @@ Anti-blooming clamp
     Far over range ``int`` empties, ``det`` falls and the next frame lost
     23 % of full scale. An NMOS from vdd to ``int``, gated by the injection
     gate, holds ``int`` above ``det`` once the loop raises the gate, so the
-    loop stays in regulation. It is off in the linear range.
+    loop stays in regulation. It is off in the linear range. A pixel that
+    comes back from four times full scale to 2.5 nA reads within 1 % in its
+    next frame. One that comes back to 1 nA or below, or a row that comes
+    back from a uniform frame over range, fails the 1 % in its next frame and
+    reads high (runs of the extracted row with decks that the project does
+    not hold). The 2 us reset leaves ``out`` near its over-range level, and
+    the Miller capacitor gives that charge up into ``det`` at the slow rate
+    of a low-current loop.
 
 Column bleed
     With no static load the follower ends in weak inversion, where the column
@@ -1047,8 +1077,9 @@ Power-up clear
     and drives the mirror and bleed lines harder. It adds one pin, three
     switches a pixel and fourteen devices at the row end, and draws current
     only while it is asserted. The bias units on ``ibias`` were shortened from
-    4 um to 2 um so that the line settles within microseconds of a ramp. The
-    host waits 48 us from the clear's release to the first reset.
+    4 um to 2 um so that the line settles within microseconds of a ramp when
+    an ideal source sinks ``ibias`` (Start-up). The host waits 48 us from the
+    clear's release to the first reset.
 
 Verification
 ------------

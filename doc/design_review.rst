@@ -382,6 +382,13 @@ extracted from their layout.
        integrating and read between the reads of the first), fault
        ``bleed_switch_closed``, ``column_load`` bench
      - Closed: 0.012 % at worst (ff_hot) in the sign-off run, and the fault with every switch closed reads 0.26 to 0.43 %
+   * - LR15
+     - First-frame, over-range and settling claims held only for an ideal
+       ``ibias`` sink, a pixel back at 2.5 nA and the ``swing`` deck's reads.
+     - Documentation
+     - Datasheet and README state those conditions.
+     - Decks the project does not hold, extracted row
+     - Closed
    * - CR1
      - A detector shorted to ground through 1 kOhm during the clear pulls its
        ``det`` and the ``vdet`` line down, its MP takes the tail current and

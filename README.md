@@ -32,8 +32,9 @@ device carries the detector current from the integration node, which a PMOS
 reset has charged to vdd, into `det`. A power-up clear from the host
 (`clr_b`, asserted low) holds every `det` at `vdet` and every `out` at a
 preset level while the supply comes up, so that the first frame after
-power-up is valid. The circuits are hand-written SPICE in `cells/`, one block
-a file.
+power-up is valid when the `ibias` source already sinks 20 nA at the start of
+the ramp and can pull the pin below vss (datasheet, Start-up). The circuits
+are hand-written SPICE in `cells/`, one block a file.
 
 ## Results
 
@@ -70,13 +71,13 @@ Rows of the project's own, from the same runs:
 | column settling, 450 or 550 ns | 5 mV max | 0.48 mV | 0.54 mV | ss_cold | extracted row |
 | common-mode loop phase margin | 45 deg min | 62.5 deg | 62.2 deg | fs_cold | extracted leaves, drawn line loads |
 | shared mirror peaking | 1 dB max | 0 dB | 0 dB | every corner | extracted leaves, drawn line loads |
-| over-range recovery | 1 % max | 0.11 % | 0.33 % | ff_hot | extracted row |
+| recovery after four times full scale, pixel back at 2.5 nA | 1 % max | 0.11 % | 0.33 % | ff_hot | extracted row |
 | over-range neighbours | 1 % max | 0.07 % | 0.09 % | sf_cold | extracted row |
 | common-mode loop margin at 15 and 20 nA | 45 deg min | 50.2 deg | 49.1 deg | ff_hot | extracted leaves, drawn line loads |
-| first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms | 1 % max | 0.22 % | 0.30 % | ff_hot, 1 ms | extracted row |
-| first frame after power-up, 1.25 and 2 nA | 1 % max | 0.24 % | 0.24 % | tt, 10 us | extracted row |
-| first frame after power-up, 5 nA | 1 % max | 0.20 % | 0.25 % | ff_hot, 1 ms | extracted row |
-| first frame at 0.625 nA on eight mismatch samples | 1 % max | | 0.47 % | ff_hot, 1 us, sample 1 | extracted row |
+| first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms, ideal ibias source | 1 % max | 0.22 % | 0.30 % | ff_hot, 1 ms | extracted row |
+| first frame after power-up, 1.25 and 2 nA, ideal ibias source | 1 % max | 0.24 % | 0.24 % | tt, 10 us | extracted row |
+| first frame after power-up, 5 nA, ideal ibias source | 1 % max | 0.20 % | 0.25 % | ff_hot, 1 ms | extracted row |
+| first frame at 0.625 nA on eight mismatch samples, ideal ibias source | 1 % max | | 0.47 % | ff_hot, 1 us, sample 1 | extracted row |
 | signal change with a second row on the columns | 0.1 % max | 0.0006 % | 0.012 % | ff_hot | extracted row |
 | rows on one column (stretch) | 32 min | 39 | 38 | fs_cold | extracted row |
 | capacitance of an unselected row on a column (stretch) | 21 fF max | 15.3 fF | 16.2 fF | fs_cold | extracted row |
@@ -104,10 +105,20 @@ met at the corners is met there. The power at ff with high passives,
 0.313 uW, is over 0.3 uW; the specification gives power at tt only (design
 notes, Corner crossings).
 
-With the power-up clear held for its time and 48 us of settling before the
-first reset, the first frame after power-up is within 0.30 % of the settled
-frames at every corner after ramps of 1 us to 1 ms, and within 0.47 % on eight
-mismatch samples at ff_hot (datasheet, Start-up). Everything not met is listed
+With the power-up clear held for its time, 48 us of settling before the
+first reset and an `ibias` source that already sinks 20 nA when the ramp
+starts and can pull the pin below vss (the ideal source of the start-up
+runs), the first frame after power-up is within 0.30 % of the settled frames
+at every corner after ramps of 1 us to 1 ms, and within 0.47 % on eight
+mismatch samples at ff_hot. With a sink that cannot pull the pin below vss (a
+current mirror, for example), the first two frames after a ramp of 1 us or
+10 us fail the 1 % at tt, ss_cold, sf_cold and fs_cold (datasheet, Start-up).
+A pixel that comes back from four times full scale to 1 nA or below, or a row
+that comes back from a uniform frame over range, fails the 1 % in its next
+frame and reads high (datasheet, Changes from the published circuit). The linear swing, the
+INL and the column settling are taken with a read every 4 us in one long
+frame, and the two reads of the standard frame move more than these settling
+figures (datasheet, Column settling). Everything not met is listed
 in `signoff/pending` with its best figure. The datasheet, `doc/datasheet.rst`, gives the pins, the operating
 conditions, the frame timing with the power-up sequence, these results with their curves, the noise
 against power and the changes from the published circuit.
