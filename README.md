@@ -113,13 +113,14 @@ at every corner after ramps of 1 us to 1 ms, and within 0.47 % on eight
 mismatch samples at ff_hot. With a sink that cannot pull the pin below vss (a
 current mirror, for example), the first two frames after a ramp of 1 us or
 10 us fail the 1 % at tt, ss_cold, sf_cold and fs_cold (datasheet, Start-up).
+
 A pixel that comes back from four times full scale to 1 nA or below, or a row
 that comes back from a uniform frame over range, fails the 1 % in its next
-frame and reads high (datasheet, Changes from the published circuit). The linear swing, the
-INL and the column settling are taken with a read every 4 us in one long
-frame, and the two reads of the standard frame move more than these settling
-figures (datasheet, Column settling). Everything not met is listed
-in `signoff/pending` with its best figure. The datasheet, `doc/datasheet.rst`, gives the pins, the operating
+frame and reads high (datasheet, Changes from the published circuit). The
+linear swing, the INL and the column settling are taken with a read every
+4 us in one long frame, and the two reads of the standard frame move more than
+these settling figures (datasheet, Column settling). Everything not met is
+listed in `signoff/pending` with its best figure. The datasheet, `doc/datasheet.rst`, gives the pins, the operating
 conditions, the frame timing with the power-up sequence, these results with their curves, the noise
 against power and the changes from the published circuit.
 
