@@ -101,7 +101,8 @@ Pins
      - bias reference, 20 nA sunk by the host; the tail, the shared branch and
        the column bleeds are mirrored from it. The first-frame figures of
        Start-up hold for a source that already sinks 20 nA when the supply
-       ramp starts and can pull the pin below vss
+       ramp starts and can pull the pin below vss, on a pin with no
+       capacitance beyond the row's own
    * - ``vdet``
      - input, voltage
      - detector bias, 0.42 V nominal; the detector common must be at the same
@@ -150,8 +151,8 @@ Operating conditions
    * - ``ibias``
      - 20 nA
      - sunk from the pin. The first-frame figures need a source that sinks
-       20 nA from the start of the supply ramp and can pull the pin below vss
-       (Start-up)
+       20 nA from the start of the supply ramp and can pull the pin below vss,
+       and no capacitance on the pin beyond the row's own (Start-up)
    * - detector
      - 10 Mohm and 0.5 pF to the detector common
      - the figures below are with this detector model
@@ -471,25 +472,25 @@ core and the drawn row as extracted. The noise figure is an estimate from
      - 49.1 deg
      - ff_hot
      - extracted leaves, drawn line loads
-   * - first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms, ideal ``ibias`` source
+   * - first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms, ideal ``ibias`` source, bare pin
      - 1 % max
      - 0.22 %
      - 0.30 %
      - ff_hot, 1 ms
      - extracted row
-   * - first frame after power-up, 1.25 and 2 nA, ideal ``ibias`` source
+   * - first frame after power-up, 1.25 and 2 nA, ideal ``ibias`` source, bare pin
      - 1 % max
      - 0.24 %
      - 0.24 %
      - tt, 10 us
      - extracted row
-   * - first frame after power-up, 5 nA, ideal ``ibias`` source
+   * - first frame after power-up, 5 nA, ideal ``ibias`` source, bare pin
      - 1 % max
      - 0.20 %
      - 0.25 %
      - ff_hot, 1 ms
      - extracted row
-   * - first frame at 0.625 nA on eight mismatch samples, ideal ``ibias`` source
+   * - first frame at 0.625 nA on eight mismatch samples, ideal ``ibias`` source, bare pin
      - 1 % max
      -
      - 0.47 %
@@ -765,14 +766,19 @@ The table gives the worst of the three groups of pixels (0.625 nA, 1.25 and
 
 These first-frame figures, and those of Power-up, hold for an ``ibias``
 source that already sinks 20 nA when the ramp starts and can pull the pin
-below vss, as the ideal source of the start-up runs does. The ramp lifts the
-bias line through the gates of its PMOS units, and only the sink brings it
-back down. A sink that cannot pull the pin below vss (a current mirror, for
-example) brings the tail, the mirror and the preset up late, and the clear
-lets go with every ``out`` preset too low. With such a sink the first two
-frames after a ramp of 1 us or 10 us fail the 1 % at tt, ss_cold, sf_cold and
-fs_cold (runs of the extracted row with decks that the project does not
-hold).
+below vss, on a pin with no capacitance beyond the row's own: the start-up
+runs have the ideal source alone on the pin. The ramp lifts the bias line
+through the gates of its PMOS units, and only the sink brings it back down.
+A sink that cannot pull the pin below vss (a current mirror, for example)
+brings the tail, the mirror and the preset up late, and the clear lets go
+with every ``out`` preset too low. With such a sink the first two frames
+after a ramp of 1 us or 10 us fail the 1 % at tt, ss_cold, sf_cold and
+fs_cold. Capacitance on the pin slows the bias line on its way to its level
+after the ramp, so that the clear lets go before the line is there. With
+2 pF on the pin, which a pad and its protection can add, the first frame
+after a 10 us ramp fails the 1 % at tt even with the ideal source. (Both
+cases are runs of the extracted row with decks that the project does not
+hold.)
 
 Mismatch moves each pixel's own level away from the common preset, and a
 pixel at 0.625 nA settles from that offset slowly (Cm n Vt over its
@@ -1077,8 +1083,8 @@ Power-up clear
     switches a pixel and fourteen devices at the row end, and draws current
     only while it is asserted. The bias units on ``ibias`` were shortened from
     4 um to 2 um so that the line settles within microseconds of a ramp when
-    an ideal source sinks ``ibias`` (Start-up). The host waits 48 us from the
-    clear's release to the first reset.
+    an ideal source sinks ``ibias`` from a bare pin (Start-up). The host
+    waits 48 us from the clear's release to the first reset.
 
 Verification
 ------------

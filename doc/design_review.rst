@@ -389,6 +389,13 @@ extracted from their layout.
      - Datasheet and README state those conditions.
      - Decks the project does not hold, extracted row
      - Closed
+   * - LR16
+     - First-frame claims also need a bare ``ibias`` pin: 2 pF slows the bias
+       line.
+     - Documentation
+     - Datasheet and README state it.
+     - Decks the project does not hold, extracted row
+     - Closed
    * - CR1
      - A detector shorted to ground through 1 kOhm during the clear pulls its
        ``det`` and the ``vdet`` line down, its MP takes the tail current and

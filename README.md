@@ -32,9 +32,9 @@ device carries the detector current from the integration node, which a PMOS
 reset has charged to vdd, into `det`. A power-up clear from the host
 (`clr_b`, asserted low) holds every `det` at `vdet` and every `out` at a
 preset level while the supply comes up, so that the first frame after
-power-up is valid when the `ibias` source already sinks 20 nA at the start of
-the ramp and can pull the pin below vss (datasheet, Start-up). The circuits
-are hand-written SPICE in `cells/`, one block a file.
+power-up is valid with the `ibias` source and the bare pin that the start-up
+results below ask for. The circuits are hand-written SPICE in `cells/`, one
+block a file.
 
 ## Results
 
@@ -74,10 +74,10 @@ Rows of the project's own, from the same runs:
 | recovery after four times full scale, pixel back at 2.5 nA | 1 % max | 0.11 % | 0.33 % | ff_hot | extracted row |
 | over-range neighbours | 1 % max | 0.07 % | 0.09 % | sf_cold | extracted row |
 | common-mode loop margin at 15 and 20 nA | 45 deg min | 50.2 deg | 49.1 deg | ff_hot | extracted leaves, drawn line loads |
-| first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms, ideal ibias source | 1 % max | 0.22 % | 0.30 % | ff_hot, 1 ms | extracted row |
-| first frame after power-up, 1.25 and 2 nA, ideal ibias source | 1 % max | 0.24 % | 0.24 % | tt, 10 us | extracted row |
-| first frame after power-up, 5 nA, ideal ibias source | 1 % max | 0.20 % | 0.25 % | ff_hot, 1 ms | extracted row |
-| first frame at 0.625 nA on eight mismatch samples, ideal ibias source | 1 % max | | 0.47 % | ff_hot, 1 us, sample 1 | extracted row |
+| first frame after power-up, 0.625 nA, ramps of 1 us to 1 ms, ideal ibias source, bare pin | 1 % max | 0.22 % | 0.30 % | ff_hot, 1 ms | extracted row |
+| first frame after power-up, 1.25 and 2 nA, ideal ibias source, bare pin | 1 % max | 0.24 % | 0.24 % | tt, 10 us | extracted row |
+| first frame after power-up, 5 nA, ideal ibias source, bare pin | 1 % max | 0.20 % | 0.25 % | ff_hot, 1 ms | extracted row |
+| first frame at 0.625 nA on eight mismatch samples, ideal ibias source, bare pin | 1 % max | | 0.47 % | ff_hot, 1 us, sample 1 | extracted row |
 | signal change with a second row on the columns | 0.1 % max | 0.0006 % | 0.012 % | ff_hot | extracted row |
 | rows on one column (stretch) | 32 min | 39 | 38 | fs_cold | extracted row |
 | capacitance of an unselected row on a column (stretch) | 21 fF max | 15.3 fF | 16.2 fF | fs_cold | extracted row |
@@ -107,12 +107,15 @@ notes, Corner crossings).
 
 With the power-up clear held for its time, 48 us of settling before the
 first reset and an `ibias` source that already sinks 20 nA when the ramp
-starts and can pull the pin below vss (the ideal source of the start-up
-runs), the first frame after power-up is within 0.30 % of the settled frames
-at every corner after ramps of 1 us to 1 ms, and within 0.47 % on eight
-mismatch samples at ff_hot. With a sink that cannot pull the pin below vss (a
-current mirror, for example), the first two frames after a ramp of 1 us or
-10 us fail the 1 % at tt, ss_cold, sf_cold and fs_cold (datasheet, Start-up).
+starts and can pull the pin below vss, on a pin with no capacitance beyond
+the row's own (the start-up runs have the ideal source alone on the pin), the
+first frame after power-up is within 0.30 % of the settled frames at every
+corner after ramps of 1 us to 1 ms, and within 0.47 % on eight mismatch
+samples at ff_hot. With a sink that cannot pull the pin below vss (a current
+mirror, for example), the first two frames after a ramp of 1 us or 10 us fail
+the 1 % at tt, ss_cold, sf_cold and fs_cold. With 2 pF on the pin, the first
+frame after a 10 us ramp fails the 1 % at tt even with the ideal source
+(datasheet, Start-up).
 
 A pixel that comes back from four times full scale to 1 nA or below, or a row
 that comes back from a uniform frame over range, fails the 1 % in its next
