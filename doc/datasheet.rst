@@ -38,7 +38,7 @@ column level between a reset-level read and a signal read.
 A power-up clear (``clr_b``, asserted low) holds every ``det`` at ``vdet``
 and every ``out`` at the level of a pixel at about 0.7 nA while the supply
 comes up, so that the first frame after power-up is valid with the ``ibias``
-source that Start-up asks for.
+source and the bare pin that Start-up asks for.
 
 The IP has no logic. Its clocks (``rst_b``, ``sel``, ``dyrst``) and the clear
 come from the host, so there is no synthesis flow and no timing sign-off.
